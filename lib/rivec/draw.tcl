@@ -1,0 +1,86 @@
+# RIVEC drawing helpers
+
+namespace eval rivec {}
+
+# Round to the manufacturing grid
+proc rivec::snap {value} {
+    variable grid
+    set steps [expr {round($value / $grid)}]
+    return [format %.3f [expr {$steps * $grid}]]
+}
+
+# Paint one rectangle, in um
+proc rivec::rect {layer x1 y1 x2 y2} {
+    if {$x2 < $x1} { lassign [list $x2 $x1] x1 x2 }
+    if {$y2 < $y1} { lassign [list $y2 $y1] y1 y2 }
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# Terminal record {layer x1 y1 x2 y2} on the grid
+proc rivec::term {layer x1 y1 x2 y2} {
+    return [list $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+}
+
+# Paint a via cut of the given type centred on a point
+proc rivec::cut {layer x y} {
+    set half [expr {[rule via.drawn] / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stack vias from one metal to a higher one at a point. Intermediate pads are
+# 0.4 um square to meet the Metal(n) minimum area.
+proc rivec::viastack {from to x y} {
+    set pad 0.2
+    for {set level $from} {$level < $to} {incr level} {
+        cut via$level $x $y
+        if {$level > $from} {
+            rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        }
+    }
+}
+
+# Label a port on metal and make it a port of the cell
+proc rivec::pin {name layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $layer
+    port make
+}
+
+# Bounding box of a list of terminal rectangles
+proc rivec::bbox {rects} {
+    set xs {}
+    set ys {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# Start a cell; no .mag is kept, so the layout starts empty
+proc rivec::begin {cell} {
+    load $cell -silent
+    box values 0 0 0 0
+}
+
+# Check a finished cell with Magic's DRC and write its GDS; exit 1 on a violation
+proc rivec::finish {cell gds} {
+    select top cell
+    drc catchup
+    drc check
+    drc catchup
+    set count [drc list count total]
+    if {![string is integer -strict $count] || $count > 0} {
+        foreach {why boxes} [drc listall why] {
+            puts "rivec: $cell: $why at [lrange $boxes 0 2]"
+        }
+        puts "rivec: $cell: Magic DRC found errors"
+        exit 1
+    }
+    file mkdir [file dirname $gds]
+    gds write $gds
+    puts "rivec: $cell: wrote $gds"
+}

@@ -1,0 +1,145 @@
+# Common-centroid matched pair
+
+namespace eval rivec {}
+
+# Draw a matched pair in ABBA order with a dummy gate at each end.
+# Options: -w finger width, -l length, -fingers per device, -count ABBA groups,
+# -type n or p, -x -y lower left of the diffusion. Returns a dict of terminals,
+# each a list {layer x1 y1 x2 y2}, plus the drawn bounding box.
+proc rivec::pair {args} {
+    array set option {-w 1.5 -l 0.13 -fingers 4 -count 1 -type n -x 0 -y 0}
+    array set option $args
+    set w $option(-w)
+    set l $option(-l)
+    set x0 $option(-x)
+    set y0 $option(-y)
+    set count $option(-count)
+
+    # check the arguments
+    set slots [expr {2 * $count}]
+    if {$option(-fingers) % $slots != 0 || ($option(-fingers) / $slots) % 2 != 0} {
+        error "rivec::pair: fingers ($option(-fingers)) must be an even multiple of 2 x count"
+    }
+    if {$l < [rule gat.width]} {
+        error "rivec::pair: l $l is below the minimum gate length"
+    }
+    set cut [rule cnt.size]
+    set trackspace [rule mn.space]
+    set inset [expr {[rule cnt.act_enclosure] + [rule m1.endcap]}]
+    set trackwidth [expr {($w - 2 * $inset - 2 * $trackspace) / 3.0}]
+    if {$trackwidth < [rule mn.width]} {
+        error "rivec::pair: w $w is too narrow for three Metal2 tracks"
+    }
+    switch $option(-type) {
+        n { lassign {ndiff nmos ndc} diff gate contact }
+        p { lassign {pdiff pmos pdc} diff gate contact }
+        default { error "rivec::pair: type must be n or p" }
+    }
+
+    # list gate owners: dummy, A B B A per group, dummy
+    set perslot [expr {$option(-fingers) / $slots}]
+    set owners dummy
+    for {set group 0} {$group < $count} {incr group} {
+        foreach device {a b b a} {
+            lappend owners {*}[lrepeat $perslot $device]
+        }
+    }
+    lappend owners dummy
+    set gates [llength $owners]
+
+    # place gates and diffusion regions along x
+    set end [expr {[rule cnt.act_enclosure] + $cut + [rule cnt.act_to_gate]}]
+    set inner [expr {2 * [rule cnt.act_to_gate] + $cut}]
+    set pitch [expr {$l + $inner}]
+    set gatex {}
+    for {set i 0} {$i < $gates} {incr i} {
+        lappend gatex [expr {$x0 + $end + $i * $pitch}]
+    }
+    set xend [expr {[lindex $gatex end] + $l + $end}]
+
+    # draw the diffusion and the gates
+    rect $diff $x0 $y0 $xend [expr {$y0 + $w}]
+    set ytop [expr {$y0 + $w}]
+    set padlow [expr {[rule gat.to_act]}]
+    set padhigh [expr {[rule cnt.gat_to_act] + $cut + [rule cnt.gat_enclosure]}]
+    set padhalf [expr {$cut / 2.0 + [rule cnt.gat_enclosure]}]
+    set contacts {a {} b {} dummy {}}
+    foreach x $gatex owner $owners {
+        set centre [expr {$x + $l / 2.0}]
+        rect $gate $x $y0 [expr {$x + $l}] $ytop
+        if {$owner eq "a"} {
+            rect poly $x $ytop [expr {$x + $l}] [expr {$ytop + $padhigh}]
+            rect poly [expr {$centre - $padhalf}] [expr {$ytop + $padlow}] [expr {$centre + $padhalf}] [expr {$ytop + $padhigh}]
+            rect pc [expr {$centre - $cut / 2.0}] [expr {$ytop + [rule cnt.gat_to_act]}] [expr {$centre + $cut / 2.0}] [expr {$ytop + [rule cnt.gat_to_act] + $cut}]
+            rect poly $x [expr {$y0 - [rule gat.endcap]}] [expr {$x + $l}] $y0
+        } else {
+            rect poly $x [expr {$y0 - $padhigh}] [expr {$x + $l}] $y0
+            rect poly [expr {$centre - $padhalf}] [expr {$y0 - $padhigh}] [expr {$centre + $padhalf}] [expr {$y0 - $padlow}]
+            rect pc [expr {$centre - $cut / 2.0}] [expr {$y0 - [rule cnt.gat_to_act] - $cut}] [expr {$centre + $cut / 2.0}] [expr {$y0 - [rule cnt.gat_to_act]}]
+            rect poly $x $ytop [expr {$x + $l}] [expr {$ytop + [rule gat.endcap]}]
+        }
+        dict lappend contacts $owner $centre
+    }
+
+    # place the Metal2 tracks over the diffusion: drain B, source, drain A
+    set tracks {}
+    set ybase [expr {$y0 + $inset}]
+    foreach net {db s da} {
+        dict set tracks $net [list $ybase [expr {$ybase + $trackwidth}]]
+        set ybase [expr {$ybase + $trackwidth + $trackspace}]
+    }
+
+    # contact each diffusion region and drop a via onto its track
+    set stripe [expr {([rule via.size] + 2 * 0.015) / 2.0}]
+    set regions [list [expr {$x0 + ($end - $cut / 2.0 - [rule cnt.act_to_gate]) }]]
+    for {set i 1} {$i < $gates} {incr i} {
+        lappend regions [expr {[lindex $gatex $i] - $inner / 2.0}]
+    }
+    lappend regions [expr {$xend - ($end - $cut / 2.0 - [rule cnt.act_to_gate])}]
+    for {set i 0} {$i <= $gates} {incr i} {
+        set x [lindex $regions $i]
+        if {$i == 0 || $i == $gates || $i % 2 == 1} {
+            set net s
+        } else {
+            set net d[lindex $owners $i]
+        }
+        rect $contact [expr {$x - $cut / 2.0}] [expr {$y0 + $inset}] [expr {$x + $cut / 2.0}] [expr {$ytop - $inset}]
+        rect metal1 [expr {$x - $stripe}] [expr {$y0 + [rule cnt.act_enclosure]}] [expr {$x + $stripe}] [expr {$ytop - [rule cnt.act_enclosure]}]
+        lassign [dict get $tracks $net] t1 t2
+        cut via1 $x [expr {($t1 + $t2) / 2.0}]
+    }
+    set overhang [expr {[rule via.size] / 2.0 + [rule via.endcap]}]
+    set xs1 [expr {[lindex $regions 0] - $overhang}]
+    set xs2 [expr {[lindex $regions end] + $overhang}]
+    set result [dict create]
+    foreach net {db s da} {
+        lassign [dict get $tracks $net] t1 t2
+        rect metal2 $xs1 $t1 $xs2 $t2
+        dict set result $net [term metal2 $xs1 $t1 $xs2 $t2]
+    }
+
+    # strap the A gates on top and the B gates below in Metal1; a strap is
+    # 0.22 um tall so that a via can land on it with its side enclosure
+    set strap1 [expr {[rule cnt.gat_to_act] - 0.02}]
+    set strap2 [expr {$strap1 + 0.22}]
+    set ax [dict get $contacts a]
+    set bx [dict get $contacts b]
+    set y1 [expr {$ytop + $strap1}]
+    set y2 [expr {$ytop + $strap2}]
+    rect metal1 [expr {[lindex $ax 0] - $padhalf}] $y1 [expr {[lindex $ax end] + $padhalf}] $y2
+    dict set result a [term metal1 [expr {[lindex $ax 0] - $padhalf}] $y1 [expr {[lindex $ax end] + $padhalf}] $y2]
+    set y1 [expr {$y0 - $strap2}]
+    set y2 [expr {$y0 - $strap1}]
+    rect metal1 [expr {[lindex $bx 0] - $padhalf}] $y1 [expr {[lindex $bx end] + $padhalf}] $y2
+    dict set result b [term metal1 [expr {[lindex $bx 0] - $padhalf}] $y1 [expr {[lindex $bx end] + $padhalf}] $y2]
+
+    # tie each dummy gate to the end region beside it
+    foreach centre [dict get $contacts dummy] x [list [lindex $regions 0] [lindex $regions end]] {
+        rect metal1 [expr {min($x - $stripe, $centre - $padhalf)}] $y1 [expr {max($x + $stripe, $centre + $padhalf)}] $y2
+        rect metal1 [expr {$x - $stripe}] $y1 [expr {$x + $stripe}] [expr {$y0 + $inset}]
+    }
+
+    dict set result bbox [lrange [term none $x0 [expr {$y0 - $padhigh}] $xend [expr {$ytop + $padhigh}]] 1 end]
+    dict set result gates $gates
+    return $result
+}
