@@ -12,13 +12,14 @@ set width 1.5
 set length 0.13
 set fingers 4
 
-# rows from the bottom, placed so that the fixed, switched straight and switched
-# crossed groups share the array centre; the trim unit's two pairs flank it
+# rows from the bottom, in mirrored pairs about the centre. Units 1 to 3 carry a
+# crossed pair that is never driven, so the gate-drain feedthrough of the
+# straight and crossed pairs cancels in every state.
 set rows {
-    tail2 straight  cross4 crossed  tail4 straight  cross6 crossed
-    tail6 straight  cross8 crossed  tail1 straight  tail8 straight
-    tail7 straight  cross7 crossed  tail5 straight  cross5 crossed
-    tail3 straight
+    tail1 straight  cross4 crossed  tail4 straight  cross1 crossed
+    tail6 straight  cross6 crossed  cross3 crossed  tail8 straight
+    tail3 straight  cross8 crossed  cross7 crossed  tail7 straight
+    cross2 crossed  tail5 straight  cross5 crossed  tail2 straight
 }
 set pitch [expr {$width + 1.0}]
 

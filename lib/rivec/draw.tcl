@@ -66,21 +66,26 @@ proc rivec::begin {cell} {
     box values 0 0 0 0
 }
 
-# Check a finished cell with Magic's DRC and write its GDS; exit 1 on a violation
+# Check a finished cell with Magic's DRC, write the count beside the GDS and
+# write the GDS. A violation does not stop the build, because the kit's deck in
+# signoff is the sign-off DRC and a planted fault must reach it; the test suite
+# fails on any count above zero.
 proc rivec::finish {cell gds} {
     select top cell
     drc catchup
     drc check
     drc catchup
     set count [drc list count total]
-    if {![string is integer -strict $count] || $count > 0} {
-        foreach {why boxes} [drc listall why] {
-            puts "rivec: $cell: $why at [lrange $boxes 0 2]"
-        }
-        puts "rivec: $cell: Magic DRC found errors"
-        exit 1
+    if {![string is integer -strict $count]} {
+        set count unknown
+    }
+    foreach {why boxes} [drc listall why] {
+        puts "rivec: $cell: Magic DRC: $why at [lrange $boxes 0 2]"
     }
     file mkdir [file dirname $gds]
+    set handle [open [file rootname $gds].drc w]
+    puts $handle "$cell $count"
+    close $handle
     gds write $gds
-    puts "rivec: $cell: wrote $gds"
+    puts "rivec: $cell: $count Magic DRC errors, wrote $gds"
 }

@@ -1,0 +1,47 @@
+# Phasor files from ngspice wrdata
+
+namespace eval phasor {}
+
+# Read one complex value from a wrdata file with vector names and a single scale:
+# a header line, then one line of frequency, real and imaginary part.
+proc phasor::read {path} {
+    if {![file readable $path]} {
+        error "phasor: cannot read $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [::read $handle]] \n]
+    close $handle
+    if {[llength $lines] != 2} {
+        error "phasor: $path holds [llength $lines] lines, expected a header and one point"
+    }
+    set fields [lindex $lines 1]
+    if {[llength $fields] != 3} {
+        error "phasor: $path: expected frequency, real and imaginary, got '$fields'"
+    }
+    foreach value $fields {
+        if {![string is double -strict $value]} {
+            error "phasor: $path: '$value' is not a number"
+        }
+    }
+    return [lrange $fields 1 2]
+}
+
+# Magnitude of a phasor
+proc phasor::magnitude {value} {
+    lassign $value re im
+    return [expr {hypot($re, $im)}]
+}
+
+# Phase of a phasor in degrees
+proc phasor::phase {value} {
+    lassign $value re im
+    return [expr {atan2($im, $re) * 45.0 / atan(1.0)}]
+}
+
+# Phase of a against b in degrees, wrapped to -180..180
+proc phasor::angle_between {a b} {
+    set difference [expr {[phase $a] - [phase $b]}]
+    while {$difference > 180.0} { set difference [expr {$difference - 360.0}] }
+    while {$difference <= -180.0} { set difference [expr {$difference + 360.0}] }
+    return $difference
+}
