@@ -1,5 +1,6 @@
 # RIVEC build
 
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK := ihp-sg13g2
@@ -24,7 +25,7 @@ signoff: layout
 	signoff run signoff/modulator.toml
 	signoff run signoff/primitives.toml
 
-check:
+check: layout
 	tclsh tests/run.tcl
 
 clean:

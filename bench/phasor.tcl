@@ -19,11 +19,19 @@ proc phasor::read {path} {
         error "phasor: $path: expected frequency, real and imaginary, got '$fields'"
     }
     foreach value $fields {
-        if {![string is double -strict $value]} {
-            error "phasor: $path: '$value' is not a number"
+        if {![number $value]} {
+            error "phasor: $path: '$value' is not a finite number"
         }
     }
     return [lrange $fields 1 2]
+}
+
+# Decimal number as ngspice prints it; Tcl alone would also take nan, inf and hex
+proc phasor::number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs($text) < 1e300}]
 }
 
 # Magnitude of a phasor

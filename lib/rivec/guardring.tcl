@@ -11,7 +11,7 @@ proc rivec::guardring {args} {
     lassign $option(-box) x1 y1 x2 y2
     set width $option(-width)
     set cut [rule cnt.size]
-    if {$width < $cut + 2 * [rule cnt.act_enclosure]} {
+    if {$width < $cut + 2 * [rule cnt.act_enclosure] - 1e-9} {
         error "rivec::guardring: width $width cannot hold a contact"
     }
     switch $option(-type) {

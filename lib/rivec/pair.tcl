@@ -20,14 +20,14 @@ proc rivec::pair {args} {
     if {$option(-fingers) % $slots != 0 || ($option(-fingers) / $slots) % 2 != 0} {
         error "rivec::pair: fingers ($option(-fingers)) must be an even multiple of 2 x count"
     }
-    if {$l < [rule gat.width]} {
+    if {$l < [rule gat.width] - 1e-9} {
         error "rivec::pair: l $l is below the minimum gate length"
     }
     set cut [rule cnt.size]
     set trackspace [rule mn.space]
     set inset [expr {[rule cnt.act_enclosure] + [rule m1.endcap]}]
     set trackwidth [expr {($w - 2 * $inset - 2 * $trackspace) / 3.0}]
-    if {$trackwidth < [rule mn.width]} {
+    if {$trackwidth < [rule mn.width] - 1e-9} {
         error "rivec::pair: w $w is too narrow for three Metal2 tracks"
     }
     switch $option(-type) {
