@@ -57,5 +57,6 @@ foreach file [lsort [glob -directory [file join $root tests] test_*.tcl]] {
     source $file
 }
 
-puts "$passed passed, $failed failed, $missed listed misses"
+puts "$missed listed misses, each a miss: row in signoff/pending"
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, with a few
+single-device ngspice runs. Later cases came from a second reading of the plan and from
+characterisation of the cells as they were built. Each row names the failing case, the
+fix and the test or run that covers it. Where that part is not built yet, the row names
+the cell or bench that will cover it, and signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The quads joined the OTA output level (0.45 V at ss_m40) to the TIA input level
+       (0.7 V), where a 10 um switch measures 1.66 kohm to 35 kohm.
+     - serious
+     - Both sides of each quad are AC-coupled with cap_cmim. The switch channels are
+       biased at 0.25 V through rppd, and each switch is about 40 um.
+     - switch_quad bench at every corner and the states bench at ss_m40 (not built)
+   * - R2
+     - b2 steered five pairs, about 1.25 % of ratio per mV, so 1 mV of buffer offset
+       used the whole mismatch budget.
+     - serious
+     - The switchable units are steered digitally by b2_sel. Only the trim unit follows
+       b2, through a degenerated steering pair.
+     - ota_array bench (large and small states by tail switching); vga_ota bench and both
+       mismatch rows (not built)
+   * - R3
+     - The TIA needed gm/Id of 20 and the reference rose 52 % at ff_125, so the supply
+       current reached 13 to 18 mA.
+     - serious
+     - TIA at 1.5 mA a side with Rf of 200 ohm, typical total at most 7.9 mA. The bias
+       cell is characterised first and gets a CTAT branch if its rise stays above 40 %.
+     - bias_reference bench and supply_current (not built)
+   * - R4
+     - A trim LSB of 3 % of ratio and the worst of 40 samples gave 5.3 % EVM.
+     - serious
+     - Target ratio 2.68, trim step of about 1.07 %, ratio sigma at most 0.4 %.
+     - ota_array_ratio row holds the array's ratio inside 2.64 to 2.72; trim bench and
+       both mismatch rows (not built)
+   * - R5
+     - A tail whose diode current fell to zero kept 1.4 to 2.9 % of its current 5 to
+       10 ns later, and the symbol EVM moved by 1.7 points.
+     - serious
+     - Tail gates switch between a low-impedance bias line and vss. The trim replica
+       keeps each branch above 30 %.
+     - ota_tails switching bench and evm_record_gap (not built)
+   * - R6
+     - A ring check keyed to a marker that Magic does not write passes on nothing, and a
+       patched Magic script changes nothing that signoff reads.
+     - serious
+     - The ring check finds gates from drawn layers, with a count table per cell. Every
+       layout fault has a build that remakes the GDS.
+     - metal1_spacing fault (rebuilds with make -B layout, caught by drc); ring check
+       and its tests (not built)
+   * - R7
+     - The buffer tail at a fifth still settles in about 26 ns, and in the large state
+       the envelope does not depend on b2.
+     - serious
+     - The wakeup bench runs a small-vector state, and the fault has entries on wake_up
+       and control_settling.
+     - both fault entries (not built); see also S3
+   * - R8
+     - Load, pair and tail needed 1.15 V at ss_m40, more than the 1.08 V crossing.
+     - serious
+     - A sink current through Rg holds the load's gate 0.2 V below its drain, so the
+       stack needs about 0.95 V.
+     - vga_ota bench at ss_m40 and 1.08 V (not built)
+   * - R9
+     - Rf ties the TIA nmos gate to its drain, so in power-down the pmos load was the
+       only off device, about 0.9 uA at ff_125.
+     - serious
+     - A pmos header above the TIA loads is off in power-down.
+     - powerdown bench at ff_125 (not built)
+   * - R10
+     - CI would have taken about 95 minutes on two cores.
+     - serious
+     - The trim search moved to its own bench, the states share one deck, the mismatch
+       rows run at tt_27 only, and the .tran step is 1/20 of a period.
+     - .ci/run prints the time of every step
+   * - M1
+     - A cold power-down current near 1e-5 uA can read as a figure without its prefix.
+     - minor
+     - The powerdown bench lists idd_ua in its as_printed.
+     - powerdown bench (not built)
+   * - M2
+     - The plan had the project read device sizes back from the extracted netlist.
+     - minor
+     - Each case's schematic is written from the generator's arguments, and signoff's
+       LVS compares W, L and fingers.
+     - ota_array LVS (16 pairs and 32 dummies, sizes matched)
+   * - M3
+     - In power-down the loads, the on switches and the TIA nmos formed a DC stack with
+       no off device.
+     - minor
+     - AC coupling of both sides of the quads, and the TIA header.
+     - powerdown bench (not built)
+   * - M4
+     - The stretch compression row has no corners key and runs at all seven corners.
+     - minor
+     - The compression bench uses few power points and its time is measured.
+     - compression bench (not built)
+   * - S1
+     - With alterparam and reset, plain ngspice draws new mismatch unless the seed is
+       set again, so the 16 states of one sample would belong to 16 chips. A run of two
+       sg13_lv_nmos from mos_tt_mismatch with only setseed showed a new draw after each
+       reset. Under signoff each run is one sample and its deck carries .option seed,
+       so the draw held across alterparam and reset (two samples with signoff sim).
+     - serious for plain ngspice
+     - The states bench sets each state with alter on the control sources, without
+       reset, and repeats the first state at the end to show the same phasor. The
+       ota_array bench already switches its states this way.
+     - states bench (not built)
+   * - S2
+     - The gain estimate of -5 dB for one vector assumed in_ip and in_in driven in
+       antiphase. From a single-ended input the pair gives half of that, so one vector is
+       about -11 dB and large I plus large Q about -8 dB, which leaves about 4 dB, not
+       10 dB, to spend.
+     - serious
+     - gain_db is measured with only in_ip and in_qp driven and in_in and in_qn
+       terminated in 50 ohm. The margin is 4 dB and is not spent on lower current.
+     - states bench (not built)
+   * - S3
+     - In the mixed state b2_sel = 0, b3_sel = 1 a replica still fully steered at 50 ns
+       moves the envelope by 3.5 % or 4.7 %, so wake_up passes, while with both vectors
+       small the same fault gives 33 %.
+     - serious
+     - The wakeup bench and the buffer-tail fault run with b2_sel = b3_sel = 0.
+     - wakeup bench and the buffer-tail fault (not built)
+   * - F1
+     - The plan gave the three fixed units a straight pair only, so the gate-drain
+       feedthrough of three pairs was not cancelled. The small state then lagged the
+       large state by 3.1 deg in the schematic and 3.9 deg after extraction (plain
+       ngspice, bench/ota_array.sp without the three added crossed tails, on the
+       schematic and the extracted netlist of commit 02cf259, mos_tt, 27 C), against an AM-PM allocation of 1.2 deg.
+     - serious
+     - Every unit has a crossed pair. Those of units 1 to 3 are never driven. The same
+       schematic run then gave 0.00 deg, and the extracted array gives at most 0.06 deg
+       at every corner.
+     - ota_array_phase row at every corner in signoff run

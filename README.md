@@ -1,0 +1,91 @@
+# RIVEC
+
+RIVEC is a Tcl library of parameterised Magic layout primitives for the IHP SG13G2
+process, and the 5.4 GHz vector-sum PSK/QAM modulator core that proves it. Every device
+is sg13_lv_nmos, sg13_lv_pmos, rppd or cap_cmim at 1.2 V. Each generator draws its own
+diffusion, poly, contacts and metal, and uses no kit cell and no Magic device generator.
+Schematics are hand-written SPICE, testbenches are ngspice decks, and measure scripts are
+Tcl.
+
+## Setting up
+
+Two commands do all the work on a machine with the tools below.
+
+| Command | Does |
+|---|---|
+| `make` | builds every layout from its Magic Tcl script into build/gds, then runs `signoff run` on signoff/modulator.toml and signoff/primitives.toml |
+| `make check` | builds the layouts if needed and runs the project's own tests (`tclsh tests/run.tcl`) |
+
+`bash .ci/run` does both, installs any missing Debian package first, prints the open
+items of signoff/pending and the time of each step.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 with the kit's ihp-sg13g2 tech file | drawing every cell from lib/rivec |
+| KLayout with the kit's DRC deck | design rule check, run by `signoff` |
+| Netgen | LVS, run by `signoff` |
+| ngspice with the kit's PSP models | testbenches on the extracted netlists |
+| tclsh 8.6 with tcllib | measure scripts and tests |
+| `signoff` | sign-off of both configurations |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` for
+ngspice, because the machine's default kit is another one.
+
+## Sign-off
+
+Sign-off is the `signoff` command installed on the machine. The project needs it and does
+not copy or wrap it. The configurations are signoff/modulator.toml and
+signoff/primitives.toml, and each includes the locked limits file of its name. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in signoff/pending, which holds every row, cell and fault that is
+not built or not met yet, each with its reason. No release is cut while that list holds a
+row.
+
+You can refresh the locked files with `rsync -rl --exclude pending ../shared/lock/ .` and
+compare them with `signoff lock`.
+
+To see every figure of one testbench at one corner while you work, run for example
+
+```
+signoff sim signoff/modulator.toml ota_array --corner ss_m40
+```
+
+## Using the library
+
+Load the package in a Magic Tcl script and call the generators in the current cell. Each
+generator returns a dict of its terminals, each a list of layer and rectangle in um, so
+that your routing can find them.
+
+```
+lappend auto_path lib
+package require rivec
+set pair [rivec::pair -w 1.5 -l 0.13 -fingers 4 -count 1 -x 0 -y 0]
+lassign [dict get $pair da] layer x1 y1 x2 y2
+rivec::guardring -type p -box {-2 -2 8 4}
+```
+
+| Generator | Draws | Terminals |
+|---|---|---|
+| `rivec::pair` | two matched devices in ABBA order, a dummy gate at each end tied to the sources, the A gates strapped above and the B gates below in Metal1, three Metal2 tracks over the diffusion | a, b (Metal1 straps), da, db, s (Metal2 tracks), bbox, gates |
+| `rivec::guardring` | a closed ring of p+ substrate ties, or of n+ well ties in an n-well, with contacts and Metal1 all round | metal1, inner, outer |
+
+The pair takes `-w` (finger width, at least 1.26 um so that three Metal2 tracks fit),
+`-l`, `-fingers` (fingers of each device, an even multiple of twice the count),
+`-count` (ABBA groups) and `-type` (n or p). The rule values are in lib/rivec/rules.tcl,
+cited from the SG13G2 Layout Rules by section.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| lib/rivec | the primitive library |
+| layout | one Magic Tcl script for each cell |
+| netlist | the hand-written SPICE schematics |
+| bench | ngspice decks and Tcl measure scripts |
+| signoff | configurations, locked limits and the pending list |
+| doc | characterisation notes and the design review |
+| tests | the test suite, its cases and the deliberate test bugs in tests/faults |
+
+Built files go to build/ and are never committed.
