@@ -59,6 +59,22 @@ which is the resolution of this figure. signoff holds the ratio and the phase ag
 of the project's own rows, ota_array_ratio (2.64 to 2.72, the trim window) and
 ota_array_phase (within 1.2 deg, the AM-PM allocation of the EVM budget).
 
+## Mismatch
+
+Two more of the project's rows run the same bench on 40 fixed-seed mismatch samples at
+tt_27, and every sample must hold. In `signoff run signoff/modulator.toml` the ratio
+ranged from 2.659 to 2.672 with a sigma of 0.0034, or 0.13 % of its mean of 2.666. The
+EVM budget allows a ratio sigma of 0.4 % for the whole OTA, so the pairs take about a
+third of it and leave the rest to the tail mirrors. The phase between the states ranged
+from -0.13 to -0.07 deg, with a sigma of 0.015 deg.
+
+## Crossings
+
+The bench holds the drains with ideal sources and the array has no passive devices, so
+neither the low-supply crossings nor the passives-against-transistors crossings change
+what it measures. The slow-cold and fast-hot transistor corners are in the table above.
+The crossings will be run on vga_ota, where the load and the tails set the headroom.
+
 ## Hand calculation at tt_27
 
 Each pair device carries half of its 200 uA tail. With the sizing's gm/Id of 10 per volt,
