@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with a few
-single-device ngspice runs. Later cases came from a second reading of the plan and from
+The first cases were found in the plan before design work, by reading and hand
+calculation with a few single-device ngspice runs. Later cases came from a second reading of the plan and from
 characterisation of the cells as they were built. Each row names the failing case, the
 fix and the test or run that covers it. Where that part is not built yet, the row names
 the cell or bench that will cover it, and signoff/pending lists it.

@@ -40,6 +40,19 @@ check pair_fingers_odd_slot {
     expect_error {rivec::pair -fingers 6 -count 1} "*must be an even multiple*"
 }
 
+check pair_no_fingers {
+    expect_error {rivec::pair -fingers 0 -count 1} "*must be an even multiple*"
+}
+
+check pair_fingers_at_limit {
+    rivec::pair -fingers 4 -count 1
+    expect_error {rivec::pair -fingers 2 -count 1} "*must be an even multiple*"
+}
+
+check pair_count_zero {
+    expect_error {rivec::pair -count 0} "*count must be a positive integer"
+}
+
 check pair_width_at_limit {
     rivec::pair -w 1.26
 }

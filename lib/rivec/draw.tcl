@@ -28,36 +28,11 @@ proc rivec::cut {layer x y} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Stack vias from one metal to a higher one at a point. Intermediate pads are
-# 0.4 um square to meet the Metal(n) minimum area.
-proc rivec::viastack {from to x y} {
-    set pad 0.2
-    for {set level $from} {$level < $to} {incr level} {
-        cut via$level $x $y
-        if {$level > $from} {
-            rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        }
-    }
-}
-
 # Label a port on metal and make it a port of the cell
 proc rivec::pin {name layer x1 y1 x2 y2} {
     box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $name c $layer
     port make
-}
-
-# Bounding box of a list of terminal rectangles
-proc rivec::bbox {rects} {
-    set xs {}
-    set ys {}
-    foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
-    }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }
 
 # Start a cell; no .mag is kept, so the layout starts empty

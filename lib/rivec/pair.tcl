@@ -5,7 +5,8 @@ namespace eval rivec {}
 # Draw a matched pair in ABBA order with a dummy gate at each end.
 # Options: -w finger width, -l length, -fingers per device, -count ABBA groups,
 # -type n or p, -x -y lower left of the diffusion. Returns a dict of terminals,
-# each a list {layer x1 y1 x2 y2}, plus the drawn bounding box.
+# each a list {layer x1 y1 x2 y2}, plus the drawn bounding box. A p-type pair is
+# drawn without its n-well, which the n guard ring around it provides.
 proc rivec::pair {args} {
     array set option {-w 1.5 -l 0.13 -fingers 4 -count 1 -type n -x 0 -y 0}
     array set option $args
@@ -16,8 +17,11 @@ proc rivec::pair {args} {
     set count $option(-count)
 
     # check the arguments
+    if {![string is integer -strict $count] || $count < 1} {
+        error "rivec::pair: count must be a positive integer"
+    }
     set slots [expr {2 * $count}]
-    if {$option(-fingers) % $slots != 0 || ($option(-fingers) / $slots) % 2 != 0} {
+    if {$option(-fingers) < 2 * $slots || $option(-fingers) % $slots != 0 || ($option(-fingers) / $slots) % 2 != 0} {
         error "rivec::pair: fingers ($option(-fingers)) must be an even multiple of 2 x count"
     }
     if {$l < [rule gat.width] - 1e-9} {
