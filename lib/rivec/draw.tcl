@@ -47,7 +47,6 @@ proc rivec::begin {cell} {
 # fails on any count above zero.
 proc rivec::finish {cell gds} {
     select top cell
-    drc catchup
     drc check
     drc catchup
     set count [drc list count total]
