@@ -1,15 +1,16 @@
 # RIVEC build
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK := ihp-sg13g2
 
-CELLS := ota_array
+CELLS := ota_array ota_tails
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 LIBRARY := $(wildcard lib/rivec/*.tcl)
 
-.PHONY: all layout signoff check clean
+.PHONY: all layout signoff ringcheck check clean
 
 all: layout signoff
 
@@ -25,7 +26,10 @@ signoff: layout
 	signoff run signoff/modulator.toml
 	signoff run signoff/primitives.toml
 
-check: layout
+ringcheck: layout
+	$(PYTHON_EXE) check/ring_check.py check/rings.txt $(GDS)
+
+check: layout ringcheck
 	tclsh tests/run.tcl
 
 clean:
