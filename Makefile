@@ -10,7 +10,7 @@ CELLS := ota_array ota_tails
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 LIBRARY := $(wildcard lib/rivec/*.tcl)
 
-.PHONY: all layout signoff ringcheck check clean
+.PHONY: all layout signoff ringcheck check study clean
 
 all: layout signoff
 
@@ -31,6 +31,19 @@ ringcheck: layout
 
 check: layout ringcheck
 	tclsh tests/run.tcl
+
+# plain-ngspice studies behind design-review findings, at three corners
+study:
+	mkdir -p build/study
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit bench/study/*.sp build/study/
+	cd build/study && for corner in "tt 27" "ss -40" "ff 125"; do \
+	    set -- $$corner; \
+	    printf '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_%s\n.temp %s\n' $$1 $$2 > corner.lib; \
+	    for deck in *.sp; do \
+	        echo "$$deck at mos_$$1, $$2 C"; \
+	        ngspice -b $$deck 2>&1 | grep -E '^[a-z_0-9]+ += ' || exit 1; \
+	    done; \
+	done
 
 clean:
 	rm -rf build spec

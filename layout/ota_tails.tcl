@@ -92,9 +92,12 @@ set ring [rivec::guardring -type p -width 0.36 -box $ringbox]
 lassign [dict get $ring outer] ox1 oy1 ox2 oy2
 lassign $ringbox ix1 iy1 ix2 iy2
 
-# join the source bus to the ring
+# widen the source bus down to the ring and double it in Metal2, so that the
+# sources of the far slots do not sit millivolts above the near ones
 lassign [dict get $mirror source] - sx1 sy1 sx2 sy2
-rivec::rect metal1 $ix1 $sy1 $sx1 $sy2
+rivec::rect metal1 $ix1 $iy1 $sx2 $sy2
+rivec::rect metal2 $ix1 $iy1 $sx2 $sy2
+rivec::rect via1 [expr {$ix1 + 0.3}] [expr {$iy1 + 0.3}] [expr {$sx2 - 0.3}] [expr {$sy2 - 0.3}]
 
 # outputs: via stack above the tracks, then Metal3 out over the ring
 set ystack [expr {$ytop - 0.8}]
@@ -120,7 +123,7 @@ foreach net {en large small} {
     lassign [dict get $bus $net] b1 b2
     rivec::pin $net metal2 [expr {$xright + 1.5}] $b1 [expr {$xright + 2.0}] $b2
 }
-rivec::pin vss metal1 $ox1 $oy1 $ox2 [expr {$oy1 + 0.36}]
+rivec::pin vss metal2 [expr {($sx1 + $sx2) / 2.0 - 1.0}] $iy1 [expr {($sx1 + $sx2) / 2.0 + 1.0}] $sy2
 
 rivec::finish $cell $gds
 quit -noprompt
