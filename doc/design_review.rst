@@ -3,7 +3,8 @@ Design review
 
 The first cases were found in the plan before design work, by reading and hand
 calculation with a few single-device ngspice runs. Later cases came from a second reading of the plan and from
-characterisation of the cells as they were built. Each row names the failing case, the
+characterisation of the cells as they were built. F4 to F8 came from a separate review
+of the change in F2, which worked cases through it with the kit's models. Each row names the failing case, the
 fix and the test or run that covers it. Where that part is not built yet, the row names
 the cell or bench that will cover it, and signoff/pending lists it.
 
@@ -49,16 +50,17 @@ the cell or bench that will cover it, and signoff/pending lists it.
        10 ns later, and the symbol EVM moved by 1.7 points.
      - serious
      - Tail gates switch between a low-impedance bias line and vss. The trim replica
-       keeps each branch above 30 %.
-     - ota_tails switching bench and evm_record_gap (not built)
+       keeps each branch above 30 %. Superseded by F2: no tail gate switches at all.
+     - ota_tails switching rows at every corner; evm_record_gap (not built)
    * - R6
      - A ring check keyed to a marker that Magic does not write passes on nothing, and a
        patched Magic script changes nothing that signoff reads.
      - serious
      - The ring check finds gates from drawn layers, with a count table per cell. Every
        layout fault has a build that remakes the GDS.
-     - metal1_spacing fault (rebuilds with make -B layout, caught by drc); ring check
-       and its tests (not built)
+     - metal1_spacing and tail_strap faults (rebuilt with make -B layout, caught by
+       drc and lvs); guard_ring fault (caught by the ring check in signoff's faults);
+       the ring check's own tests in make check
    * - R7
      - The buffer tail at a fifth still settles in about 26 ns, and in the large state
        the envelope does not depend on b2.
@@ -144,3 +146,70 @@ the cell or bench that will cover it, and signoff/pending lists it.
        schematic run then gave 0.00 deg, and the extracted array gives at most 0.06 deg
        at every corner.
      - ota_array_phase row at every corner in signoff run
+   * - F2
+     - Gate-switched tails on one bias line, as the plan had them, with tails of 20/1 um
+       and transmission gates of 8 and 16 um: on each b2_sel change the line dips and the
+       fixed tails lose 40 to 48 % of their current, return to within 1 % after 3.4 to
+       4.7 ns and still err by 0.13 to 0.76 % at 5 ns, and the newly switched tail takes
+       3.9 to 4.9 ns to reach 1 % (make study, bench/study/tail_gate_switching.sp at
+       mos_tt 27 C, mos_ss -40 C and mos_ff 125 C). A second reference diode for the
+       switched tails keeps the fixed tails still, but the ratio then follows the ratio
+       of two reference branches one for one.
+     - serious
+     - Every tail gate is static. Units 6 and 7 and the trim unit's steer_c tail are
+       steered at the drain by nmos switches, and units 1 to 5 and the steer_s tail have a
+       series switch that also cuts them in power-down. The steered tail reaches 1 % in
+       0.21 ns and the fixed tails are back within 0.1 % in 0.49 ns at every corner.
+     - ota_tails_switch_on, ota_tails_switch_off and ota_tails_fixed_settle at every
+       corner in signoff run
+   * - F3
+     - The first ota_tails layout fed the mirror's source bus from one end. Without any
+       mismatch the units then differed by 0.52 % (spread of units 1 to 7, extracted,
+       tt_27, commit fb7bd21), which is more than their random sigma.
+     - serious
+     - The source bus is Metal1 and Metal2, 4 um wide, and joined to the guard ring along
+       its whole length. The spread is now 0.04 to 0.09 %.
+     - ota_tails_systematic at every corner
+   * - F4
+     - A review of F2 found the OTA's ratio sigma at 0.55 % against the 0.4 % of the EVM
+       budget (200 samples of one OTA's tails, switches and pairs, plain ngspice,
+       mos_tt_mismatch, 27 C). Of that, 0.43 % comes from the trim unit on a 50 uA replica
+       with 1:4 diodes and 0.31 % from the unit tails. The plan without F2 gives 0.54 %.
+     - serious
+     - The steering replica is to run at 200 uA into 1:1 diodes the size of a tail, with
+       longer devices (0.30 % measured at the review with 40/2 um). It belongs to
+       ota_steer, not built yet.
+     - ota_tails_unit_mismatch for the tails; vga_ota mismatch rows (not built)
+   * - F5
+     - Tails sized by area do not reach their sigma in the kit's mismatch model. The unit
+       sigma was 0.68 % at 20/1, 0.65 % at 40/1, 0.60 % at 80/1 and 0.33 % at 20/2 um
+       (40 samples, schematic, mos_tt 27 C), because the 2 nm length error and the lower
+       gm/Id of a long device count more than the area.
+     - serious
+     - The tails are 20/1.5 um, and each size is checked by Monte Carlo. The unit sigma is
+       0.455 % on the schematic and 0.351 % extracted.
+     - ota_tails_unit_mismatch, 40 samples at tt_27
+   * - F6
+     - Longer tails load the bias line. With an ideal 200 uA step the L = 1.5 um tails
+       reach 1 % after 12.6 to 12.7 ns at the hot corners (extracted), against the 10 ns
+       that the wake-up budget leaves them.
+     - serious
+     - The bias reference must boost the tail line for the first nanoseconds after enable.
+       Until it does, the row stays open with its worst figure.
+     - ota_tails_wake at every corner, listed in signoff/pending
+   * - F7
+     - With the inputs at 0.8 V the tails sit in triode at ss_m40 and 1.08 V: the tail
+       drain is at 0.11 V and a unit carries about 150 uA, and the unit's gm is 11 % below
+       its peak. At the input common mode that gives the peak (about 1.0 V), the 10 um
+       switch drops 31 to 33 mV, not the 12 to 15 mV first estimated.
+     - minor
+     - vga_ota is to set the input common mode near 1.0 V and budget 35 mV for the switch
+       in the stack.
+     - vga_ota crossing at ss_m40 and 1.08 V (not built)
+   * - F8
+     - The decoder that makes large and small adds single off devices in power-down, about
+       0.26 uA for two OTAs at ff_125, which the power-down table does not list.
+     - minor
+     - Narrow minimum-length output devices, and a row for the decoder in the power-down
+       table.
+     - powerdown bench (not built)

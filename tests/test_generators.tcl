@@ -9,6 +9,8 @@ source [file join $root lib rivec rules.tcl]
 source [file join $root lib rivec draw.tcl]
 source [file join $root lib rivec guardring.tcl]
 source [file join $root lib rivec pair.tcl]
+source [file join $root lib rivec row.tcl]
+source [file join $root lib rivec mirror.tcl]
 
 # count rectangles of one layer
 proc count_layer {layer} {
@@ -103,6 +105,95 @@ check guardring_nwell {
     rivec::guardring -type n -box {0 0 10 5}
     if {[count_layer nwell] != 1 || [count_layer nsc] != 4} {
         error "n ring drew [count_layer nwell] wells and [count_layer nsc] contact strips"
+    }
+}
+
+check row_gate_count {
+    set ::painted {}
+    set row [rivec::row -w 10 -l 0.13 -gates 3]
+    if {[count_layer nmos] != 3 || [llength [dict get $row regions]] != 4} {
+        error "drew [count_layer nmos] gates and [llength [dict get $row regions]] regions"
+    }
+}
+
+check row_no_gates {
+    expect_error {rivec::row -gates 0} "*gates must be a positive integer"
+}
+
+check row_width_past_limit {
+    rivec::row -w 0.30
+    expect_error {rivec::row -w 0.295} "*cannot hold a contact"
+}
+
+check row_length_past_limit {
+    expect_error {rivec::row -l 0.125} "*below the minimum*"
+}
+
+# mirror of three devices, two of them on one gate net
+proc small_mirror {args} {
+    return [rivec::mirror -devices {ref out1 out2} -gates {bias bias trim} -w 2 -l 0.5 {*}$args]
+}
+
+check mirror_gate_count {
+    set ::painted {}
+    set mirror [small_mirror -slot 2]
+    if {[count_layer nmos] != 14 || [dict get $mirror gates] != 14} {
+        error "drew [count_layer nmos] gates, expected 3 x 2 x 2 + 2 dummies = 14"
+    }
+    foreach key {drain.ref drain.out1 drain.out2 gate.bias gate.trim source} {
+        if {![dict exists $mirror $key]} {
+            error "no terminal $key"
+        }
+    }
+    if {[dict exists $mirror gate.ref]} {
+        error "a gate track per device instead of per net"
+    }
+}
+
+check mirror_slot_odd {
+    expect_error {small_mirror -slot 3} "*slot must be an even number*"
+}
+
+check mirror_slot_zero {
+    expect_error {small_mirror -slot 0} "*slot must be an even number*"
+}
+
+check mirror_gates_short {
+    expect_error {rivec::mirror -devices {a b} -gates {bias}} "*one gate net is needed*"
+}
+
+check mirror_names_repeat {
+    expect_error {rivec::mirror -devices {a a} -gates {x x}} "*names must differ"
+}
+
+check mirror_one_device {
+    expect_error {rivec::mirror -devices {a} -gates {x}} "*at least two devices"
+}
+
+# ten tracks of 0.2 um with 0.21 um between them and 0.12 um of inset each side
+check mirror_width_at_limit {
+    set devices {d0 d1 d2 d3 d4 d5 d6 d7 d8 d9}
+    rivec::mirror -devices $devices -gates [lrepeat 10 bias] -w 4.13
+    expect_error {rivec::mirror -devices $devices -gates [lrepeat 10 bias] -w 4.125} "*too narrow for 10 Metal2 tracks"
+}
+
+check mirror_wide_tracks_apart {
+    set mirror [rivec::mirror -devices {a b} -gates {x x} -w 10]
+    lassign [dict get $mirror drain.a] - - - - atop
+    lassign [dict get $mirror drain.b] - - bbottom - -
+    if {$bbottom - $atop < 0.24 - 1e-9} {
+        error "tracks wider than 0.39 um stand [expr {$bbottom - $atop}] um apart, below Mn.e"
+    }
+}
+
+check mirror_tracks_on_grid {
+    set mirror [small_mirror]
+    foreach key {drain.ref drain.out1 drain.out2} {
+        lassign [dict get $mirror $key] - - y1 - y2
+        set centre [expr {($y1 + $y2) / 2.0 / 0.005}]
+        if {abs($centre - round($centre)) > 1e-6} {
+            error "$key centre [expr {($y1 + $y2) / 2.0}] is off the 5 nm grid"
+        }
     }
 }
 

@@ -14,7 +14,7 @@ Two commands do all the work on a machine with the tools below.
 | Command | Does |
 |---|---|
 | `make` | builds every layout from its Magic Tcl script into build/gds, then runs `signoff run` on signoff/modulator.toml and signoff/primitives.toml |
-| `make check` | builds the layouts if needed and runs the project's own tests (`tclsh tests/run.tcl`) |
+| `make check` | builds the layouts if needed, runs the ring-continuity check on them and runs the project's own tests (`tclsh tests/run.tcl`) |
 
 `bash .ci/run` does both, installs any missing Debian package first, prints the open
 items of signoff/pending and the time of each step.
@@ -28,6 +28,7 @@ items of signoff/pending and the time of each step.
 | Netgen | LVS, run by `signoff` |
 | ngspice with the kit's PSP models | testbenches on the extracted netlists |
 | tclsh 8.6 with tcllib | measure scripts and tests |
+| Python 3 with the `klayout` module (`$PYTHON_EXE`) | the ring-continuity check |
 | `signoff` | sign-off of both configurations |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` for
@@ -69,12 +70,31 @@ rivec::guardring -type p -box {-2 -2 8 4}
 | Generator | Draws | Terminals |
 |---|---|---|
 | `rivec::pair` | two matched devices in ABBA order, a dummy gate at each end tied to the sources, the A gates strapped above and the B gates below in Metal1, three Metal2 tracks over the diffusion | a, b (Metal1 straps), da, db, s (Metal2 tracks), bbox, gates |
+| `rivec::mirror` | matched devices in one-dimensional common centroid, each with a slot in the left half and the mirrored slot in the right half, dummy gates at the ends, one Metal2 drain track per device over the diffusion, one gate track per net above, a source bus below | drain.NAME, gate.NET (Metal2 tracks), source (Metal1 bus), bbox, gates |
+| `rivec::row` | one row of gates on a common diffusion with a contact column and Metal1 stripe on every region; `rivec::gatecontact` takes one gate to a poly contact above or below | gatex, regions, box, stripe |
 | `rivec::guardring` | a closed ring of p+ substrate ties, or of n+ well ties in an n-well, with contacts and Metal1 all round | metal1, inner, outer |
 
 The pair takes `-w` (finger width, at least 1.26 um so that three Metal2 tracks fit),
 `-l`, `-fingers` (fingers of each device, an even multiple of twice the count),
-`-count` (ABBA groups) and `-type` (n or p). The rule values are in lib/rivec/rules.tcl,
+`-count` (ABBA groups) and `-type` (n or p). The mirror takes `-devices` (names in
+placement order), `-gates` (the gate net of each), `-w`, `-l`, `-slot` (fingers in each
+of a device's two slots, even) and `-type`. Its drain tracks share the finger width, so
+ten devices need `-w` of at least 4.13 um. The rule values are in lib/rivec/rules.tcl,
 cited from the SG13G2 Layout Rules by section.
+
+## Guard rings
+
+R/C extraction cannot see a missing guard ring, so `make check` runs
+check/ring_check.py on every built cell. It finds every MOS gate from the drawn layers
+and requires each to lie inside a closed ring, p+ for an nmos gate and n+ in an n-well
+for a pmos gate, with Metal1 closed all round and a contact within 1 um of every point
+of the ring. check/rings.txt lists the rings and gates that each cell must have, and any
+other count fails. You add a line there for each new cell.
+
+## Studies
+
+`make study` runs the plain-ngspice decks in bench/study at mos_tt 27 C, mos_ss -40 C
+and mos_ff 125 C. Each keeps the case behind a finding of the design review.
 
 ## Repository
 
@@ -83,7 +103,8 @@ cited from the SG13G2 Layout Rules by section.
 | lib/rivec | the primitive library |
 | layout | one Magic Tcl script for each cell |
 | netlist | the hand-written SPICE schematics |
-| bench | ngspice decks and Tcl measure scripts |
+| bench | ngspice decks and Tcl measure scripts, and in bench/study the decks behind design-review findings |
+| check | the ring-continuity check and its table |
 | signoff | configurations, locked limits and the pending list |
 | doc | characterisation notes and the design review |
 | tests | the test suite, its cases and the deliberate test bugs in tests/faults |
