@@ -24,9 +24,6 @@ proc rivec::pair {args} {
     if {$option(-fingers) < 2 * $slots || $option(-fingers) % $slots != 0 || ($option(-fingers) / $slots) % 2 != 0} {
         error "rivec::pair: fingers ($option(-fingers)) must be an even multiple of 2 x count"
     }
-    if {$l < [rule gat.width] - 1e-9} {
-        error "rivec::pair: l $l is below the minimum gate length"
-    }
     set cut [rule cnt.size]
     set trackspace [rule mn.space]
     set inset [expr {[rule cnt.act_enclosure] + [rule m1.endcap]}]
@@ -34,10 +31,8 @@ proc rivec::pair {args} {
     if {$trackwidth < [rule mn.width] - 1e-9} {
         error "rivec::pair: w $w is too narrow for three Metal2 tracks"
     }
-    switch $option(-type) {
-        n { lassign {ndiff nmos ndc} diff gate contact }
-        p { lassign {pdiff pmos pdc} diff gate contact }
-        default { error "rivec::pair: type must be n or p" }
+    if {$option(-type) ni {n p}} {
+        error "rivec::pair: type must be n or p"
     }
 
     # list gate owners: dummy, A B B A per group, dummy
@@ -51,26 +46,20 @@ proc rivec::pair {args} {
     lappend owners dummy
     set gates [llength $owners]
 
-    # place gates and diffusion regions along x
-    set end [expr {[rule cnt.act_enclosure] + $cut + [rule cnt.act_to_gate]}]
-    set inner [expr {2 * [rule cnt.act_to_gate] + $cut}]
-    set pitch [expr {$l + $inner}]
-    set gatex {}
-    for {set i 0} {$i < $gates} {incr i} {
-        lappend gatex [expr {$x0 + $end + $i * $pitch}]
+    # draw the row, then take the A gates up and the B gates down to poly contacts
+    if {[catch {row -w $w -l $l -gates $gates -type $option(-type) -x $x0 -y $y0} row]} {
+        error [string map {rivec::row rivec::pair} $row]
     }
-    set xend [expr {[lindex $gatex end] + $l + $end}]
-
-    # draw the diffusion and the gates
-    rect $diff $x0 $y0 $xend [expr {$y0 + $w}]
-    set ytop [expr {$y0 + $w}]
+    set gatex [dict get $row gatex]
+    set regions [dict get $row regions]
+    set stripe [dict get $row stripe]
+    lassign [dict get $row box] - - xend ytop
     set padlow [expr {[rule gat.to_act]}]
     set padhigh [expr {[rule cnt.gat_to_act] + $cut + [rule cnt.gat_enclosure]}]
     set padhalf [expr {$cut / 2.0 + [rule cnt.gat_enclosure]}]
     set contacts {a {} b {} dummy {}}
     foreach x $gatex owner $owners {
         set centre [expr {$x + $l / 2.0}]
-        rect $gate $x $y0 [expr {$x + $l}] $ytop
         if {$owner eq "a"} {
             rect poly $x $ytop [expr {$x + $l}] [expr {$ytop + $padhigh}]
             rect poly [expr {$centre - $padhalf}] [expr {$ytop + $padlow}] [expr {$centre + $padhalf}] [expr {$ytop + $padhigh}]
@@ -93,24 +82,15 @@ proc rivec::pair {args} {
         set ybase [expr {$ybase + $trackwidth + $trackspace}]
     }
 
-    # contact each diffusion region and drop a via onto its track
-    set stripe [expr {([rule via.size] + 2 * 0.015) / 2.0}]
-    set regions [list [expr {$x0 + ($end - $cut / 2.0 - [rule cnt.act_to_gate]) }]]
-    for {set i 1} {$i < $gates} {incr i} {
-        lappend regions [expr {[lindex $gatex $i] - $inner / 2.0}]
-    }
-    lappend regions [expr {$xend - ($end - $cut / 2.0 - [rule cnt.act_to_gate])}]
+    # drop a via from each region onto its track
     for {set i 0} {$i <= $gates} {incr i} {
-        set x [lindex $regions $i]
         if {$i == 0 || $i == $gates || $i % 2 == 1} {
             set net s
         } else {
             set net d[lindex $owners $i]
         }
-        rect $contact [expr {$x - $cut / 2.0}] [expr {$y0 + $inset}] [expr {$x + $cut / 2.0}] [expr {$ytop - $inset}]
-        rect metal1 [expr {$x - $stripe}] [expr {$y0 + [rule cnt.act_enclosure]}] [expr {$x + $stripe}] [expr {$ytop - [rule cnt.act_enclosure]}]
         lassign [dict get $tracks $net] t1 t2
-        cut via1 $x [expr {($t1 + $t2) / 2.0}]
+        cut via1 [lindex $regions $i] [expr {($t1 + $t2) / 2.0}]
     }
     set overhang [expr {[rule via.size] / 2.0 + [rule via.endcap]}]
     set xs1 [expr {[lindex $regions 0] - $overhang}]
