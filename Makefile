@@ -7,7 +7,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK := ihp-sg13g2
 
 CELLS := ota_array ota_tails
-GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
+PRIMITIVES := mirror_small mirror_medium mirror_large
+GDS := $(patsubst %,build/gds/%.gds,$(CELLS) $(PRIMITIVES))
 LIBRARY := $(wildcard lib/rivec/*.tcl)
 
 .PHONY: all layout signoff ringcheck check study clean
@@ -21,6 +22,12 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 	mkdir -p build/magic/$* build/gds
 	cd build/magic/$* && $(MAGIC) ../../../$< ../../../$@ > magic.log 2>&1 || { cat magic.log; exit 1; }
 	grep '^rivec:' build/magic/$*/magic.log
+
+# the primitive cases of one generator share a script
+build/gds/mirror_%.gds: layout/mirror_cases.tcl $(LIBRARY)
+	mkdir -p build/magic/mirror_$* build/gds
+	cd build/magic/mirror_$* && $(MAGIC) ../../../$< ../../../$@ > magic.log 2>&1 || { cat magic.log; exit 1; }
+	grep '^rivec:' build/magic/mirror_$*/magic.log
 
 signoff: layout
 	signoff run signoff/modulator.toml

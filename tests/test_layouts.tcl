@@ -1,8 +1,11 @@
 # Magic DRC counts of the built layouts
 
 set makefile [open [file join $root Makefile]]
-regexp -line {^CELLS := (.*)$} [read $makefile] -> cells
+set text [read $makefile]
 close $makefile
+regexp -line {^CELLS := (.*)$} $text -> cells
+regexp -line {^PRIMITIVES := (.*)$} $text -> primitives
+lappend cells {*}$primitives
 
 foreach cell $cells {
     check magic_drc_$cell [list apply {{root cell} {
