@@ -25,27 +25,16 @@ for {set i 1} {$i <= [dict get $size outputs]} {incr i} {
 }
 set devices [linsert $devices [expr {[llength $devices] / 2}] ref]
 set mirror [rivec::mirror -devices $devices -gates [lrepeat [llength $devices] bias] \
-    -w [dict get $size w] -l [dict get $size l] -slot [dict get $size slot] -x 0 -y 0]
+    -w [dict get $size w] -l [dict get $size l] -slot [dict get $size slot] -diode ref -x 0 -y 0]
 lassign [dict get $mirror bbox] mx1 my1 mx2 my2
 
-# tie the reference drain to the gate line at the left end
-lassign [dict get $mirror drain.ref] - rx1 ry1 rx2 ry2
-lassign [dict get $mirror gate.bias] - bx1 by1 bx2 by2
-set tie [expr {$rx1 - 1.2}]
-rivec::rect metal2 [expr {$tie - 0.2}] $ry1 $rx1 $ry2
-rivec::rect metal2 [expr {$tie - 0.2}] $by1 $bx1 $by2
-rivec::cut via2 $tie [expr {($ry1 + $ry2) / 2.0}]
-rivec::cut via2 $tie [expr {($by1 + $by2) / 2.0}]
-rivec::rect metal3 [expr {$tie - 0.2}] [expr {($ry1 + $ry2) / 2.0 - 0.2}] [expr {$tie + 0.2}] [expr {($by1 + $by2) / 2.0 + 0.2}]
 
 # p+ ring, with the source bus widened down to it
-set ringbox [list [expr {$tie - 1.2}] [expr {$my1 - 0.5}] [expr {$mx2 + 2.5}] [expr {$my2 + 1.0}]]
+set ringbox [list [expr {$mx1 - 1.0}] [expr {$my1 - 0.5}] [expr {$mx2 + 2.5}] [expr {$my2 + 1.0}]]
 set ring [rivec::guardring -type p -width 0.36 -box $ringbox]
 lassign $ringbox ix1 iy1 ix2 iy2
+rivec::mirror_bus $mirror $ringbox
 lassign [dict get $mirror source] - sx1 sy1 sx2 sy2
-rivec::rect metal1 $ix1 $iy1 $sx2 $sy2
-rivec::rect metal2 $ix1 $iy1 $sx2 $sy2
-rivec::rect via1 [expr {$ix1 + 0.3}] [expr {$iy1 + 0.3}] [expr {$sx2 - 0.3}] [expr {$sy2 - 0.3}]
 
 # pins: outputs at the right end of their tracks, the gate line at the left
 foreach device $devices {
@@ -56,6 +45,7 @@ foreach device $devices {
     rivec::rect metal2 $tx2 $ty1 [expr {$mx2 + 1.5}] $ty2
     rivec::pin $device metal2 [expr {$mx2 + 1.0}] $ty1 [expr {$mx2 + 1.5}] $ty2
 }
+lassign [dict get $mirror gate.bias] - bx1 by1 bx2 by2
 rivec::pin ref metal2 $bx1 $by1 [expr {$bx1 + 0.5}] $by2
 rivec::pin vss metal2 [expr {($sx1 + $sx2) / 2.0 - 0.5}] $iy1 [expr {($sx1 + $sx2) / 2.0 + 0.5}] $sy2
 

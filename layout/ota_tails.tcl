@@ -17,18 +17,9 @@ foreach device $devices {
         default { lappend gates bias }
     }
 }
-set mirror [rivec::mirror -devices $devices -gates $gates -w 5 -l 1.5 -slot 2 -x 0 -y 0]
+set mirror [rivec::mirror -devices $devices -gates $gates -w 5 -l 1.5 -slot 2 -diode ref -x 0 -y 0]
 lassign [dict get $mirror bbox] mx1 my1 mx2 my2
 
-# tie the reference drain to the bias line at the left end
-lassign [dict get $mirror drain.ref] - rx1 ry1 rx2 ry2
-lassign [dict get $mirror gate.bias] - bx1 by1 bx2 by2
-set tie [expr {$rx1 - 1.2}]
-rivec::rect metal2 [expr {$tie - 0.2}] $ry1 $rx1 $ry2
-rivec::rect metal2 [expr {$tie - 0.2}] $by1 $bx1 $by2
-rivec::cut via2 $tie [expr {($ry1 + $ry2) / 2.0}]
-rivec::cut via2 $tie [expr {($by1 + $by2) / 2.0}]
-rivec::rect metal3 [expr {$tie - 0.2}] [expr {($ry1 + $ry2) / 2.0 - 0.2}] [expr {$tie + 0.2}] [expr {($by1 + $by2) / 2.0 + 0.2}]
 
 # switch islands: each entry lists its regions and gates from left to right;
 # a region named n* is the tail's drain and lands on that tail's track
@@ -87,17 +78,14 @@ foreach {net pad} $pads {
 }
 
 # p+ ring around the mirror and the switches
-set ringbox [list [expr {$tie - 1.2}] [expr {$ybus - 0.5}] [expr {$xright + 3.0}] [expr {max($my2, $ytop) + 1.0}]]
+set ringbox [list [expr {$mx1 - 1.0}] [expr {$ybus - 0.5}] [expr {$xright + 3.0}] [expr {max($my2, $ytop) + 1.0}]]
 set ring [rivec::guardring -type p -width 0.36 -box $ringbox]
 lassign [dict get $ring outer] ox1 oy1 ox2 oy2
 lassign $ringbox ix1 iy1 ix2 iy2
 
-# widen the source bus down to the ring and double it in Metal2, so that the
-# sources of the far slots do not sit millivolts above the near ones
+# widen the source bus down to the ring
+rivec::mirror_bus $mirror $ringbox
 lassign [dict get $mirror source] - sx1 sy1 sx2 sy2
-rivec::rect metal1 $ix1 $iy1 $sx2 $sy2
-rivec::rect metal2 $ix1 $iy1 $sx2 $sy2
-rivec::rect via1 [expr {$ix1 + 0.3}] [expr {$iy1 + 0.3}] [expr {$sx2 - 0.3}] [expr {$sy2 - 0.3}]
 
 # outputs: via stack above the tracks, then Metal3 out over the ring
 set ystack [expr {$ytop - 0.8}]

@@ -166,6 +166,23 @@ check mirror_names_repeat {
     expect_error {rivec::mirror -devices {a a} -gates {x x}} "*names must differ"
 }
 
+check mirror_diode_unknown {
+    expect_error {small_mirror -diode out3} "*diode out3 is not one of the devices"
+}
+
+check mirror_diode_tie {
+    set ::painted {}
+    set mirror [small_mirror -diode ref]
+    if {[count_layer via2] != 2 || [count_layer metal3] != 1} {
+        error "diode tie drew [count_layer via2] via2 cuts and [count_layer metal3] Metal3 straps"
+    }
+    lassign [dict get $mirror bbox] left
+    lassign [dict get $mirror drain.ref] - trackleft
+    if {$left >= $trackleft} {
+        error "the box does not take in the tie left of the tracks"
+    }
+}
+
 check mirror_one_device {
     expect_error {rivec::mirror -devices {a} -gates {x}} "*at least two devices"
 }

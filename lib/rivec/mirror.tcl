@@ -8,11 +8,11 @@ namespace eval rivec {}
 # its own drains, and slots share their sources. A dummy gate at each end is tied
 # to the sources.
 # Options: -devices names in placement order, -gates the gate net of each device,
-# -w finger width, -l length, -slot fingers, -type n or p, -x -y lower left of the
-# diffusion. Returns a dict: drain.NAME (Metal2 track over the diffusion),
+# -diode a device whose drain is tied to its gate track at the left end, -w finger
+# width, -l length, -slot fingers, -type n or p, -x -y lower left of the diffusion. Returns a dict: drain.NAME (Metal2 track over the diffusion),
 # gate.NET (Metal2 track above the row), source (Metal1 bus below the row), bbox.
 proc rivec::mirror {args} {
-    array set option {-devices {} -gates {} -w 5 -l 1 -slot 2 -type n -x 0 -y 0}
+    array set option {-devices {} -gates {} -diode {} -w 5 -l 1 -slot 2 -type n -x 0 -y 0}
     array set option $args
     set devices $option(-devices)
     set slot $option(-slot)
@@ -32,6 +32,9 @@ proc rivec::mirror {args} {
     }
     if {![string is integer -strict $slot] || $slot < 2 || $slot % 2 != 0} {
         error "rivec::mirror: slot must be an even number of fingers"
+    }
+    if {$option(-diode) ne "" && $option(-diode) ni $devices} {
+        error "rivec::mirror: diode $option(-diode) is not one of the devices"
     }
 
     # size the drain tracks over the diffusion; a track wider than 0.39 um
@@ -144,7 +147,33 @@ proc rivec::mirror {args} {
         rect metal1 [expr {$x - $stripe}] [expr {$ytop - [rule cnt.act_enclosure]}] [expr {$x + $stripe}] $py2
     }
 
-    dict set result bbox [list $x0 $busbottom $xend [lindex [dict get $gatetracks [lindex $nets end]] 1]]
+    # tie the diode's drain track to its gate track left of the row
+    set left $x0
+    if {$option(-diode) ne ""} {
+        set net [lindex $option(-gates) [lsearch -exact $devices $option(-diode)]]
+        lassign [dict get $result drain.$option(-diode)] - rx1 ry1 - ry2
+        lassign [dict get $result gate.$net] - bx1 by1 - by2
+        set tie [expr {$rx1 - 1.2}]
+        set left [expr {$tie - 0.2}]
+        rect metal2 $left $ry1 $rx1 $ry2
+        rect metal2 $left $by1 $bx1 $by2
+        cut via2 $tie [expr {($ry1 + $ry2) / 2.0}]
+        cut via2 $tie [expr {($by1 + $by2) / 2.0}]
+        rect metal3 $left [expr {($ry1 + $ry2) / 2.0 - 0.2}] [expr {$tie + 0.2}] [expr {($by1 + $by2) / 2.0 + 0.2}]
+    }
+
+    dict set result bbox [list $left $busbottom $xend [lindex [dict get $gatetracks [lindex $nets end]] 1]]
     dict set result gates [llength $owners]
     return $result
+}
+
+# Widen a mirror's source bus down to the bottom of the box {x1 y1 x2 y2}, from
+# its left edge to the bus's right end, in Metal1 and Metal2. A bus fed from one
+# end leaves the far slots' sources millivolts above the near ones.
+proc rivec::mirror_bus {mirror box} {
+    lassign $box x1 y1
+    lassign [dict get $mirror source] - - - x2 y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
 }
