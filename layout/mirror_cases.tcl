@@ -28,7 +28,6 @@ set mirror [rivec::mirror -devices $devices -gates [lrepeat [llength $devices] b
     -w [dict get $size w] -l [dict get $size l] -slot [dict get $size slot] -diode ref -x 0 -y 0]
 lassign [dict get $mirror bbox] mx1 my1 mx2 my2
 
-
 # p+ ring, with the source bus widened down to it
 set ringbox [list [expr {$mx1 - 1.0}] [expr {$my1 - 0.5}] [expr {$mx2 + 2.5}] [expr {$my2 + 1.0}]]
 set ring [rivec::guardring -type p -width 0.36 -box $ringbox]

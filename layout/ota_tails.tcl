@@ -20,7 +20,6 @@ foreach device $devices {
 set mirror [rivec::mirror -devices $devices -gates $gates -w 5 -l 1.5 -slot 2 -diode ref -x 0 -y 0]
 lassign [dict get $mirror bbox] mx1 my1 mx2 my2
 
-
 # switch islands: each entry lists its regions and gates from left to right;
 # a region named n* is the tail's drain and lands on that tail's track
 set islands {
