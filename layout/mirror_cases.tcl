@@ -30,8 +30,8 @@ lassign [dict get $mirror bbox] mx1 my1 mx2 my2
 
 # p+ ring, with the source bus widened down to it
 set ringbox [list [expr {$mx1 - 1.0}] [expr {$my1 - 0.5}] [expr {$mx2 + 2.5}] [expr {$my2 + 1.0}]]
-set ring [rivec::guardring -type p -width 0.36 -box $ringbox]
-lassign $ringbox ix1 iy1 ix2 iy2
+rivec::guardring -type p -width 0.36 -box $ringbox
+lassign $ringbox - iy1
 rivec::mirror_bus $mirror $ringbox
 lassign [dict get $mirror source] - sx1 sy1 sx2 sy2
 

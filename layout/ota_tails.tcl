@@ -79,8 +79,8 @@ foreach {net pad} $pads {
 # p+ ring around the mirror and the switches
 set ringbox [list [expr {$mx1 - 1.0}] [expr {$ybus - 0.5}] [expr {$xright + 3.0}] [expr {max($my2, $ytop) + 1.0}]]
 set ring [rivec::guardring -type p -width 0.36 -box $ringbox]
-lassign [dict get $ring outer] ox1 oy1 ox2 oy2
-lassign $ringbox ix1 iy1 ix2 iy2
+lassign [dict get $ring outer] - - - oy2
+lassign $ringbox - iy1
 
 # widen the source bus down to the ring
 rivec::mirror_bus $mirror $ringbox

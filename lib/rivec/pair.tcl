@@ -54,24 +54,13 @@ proc rivec::pair {args} {
     set regions [dict get $row regions]
     set stripe [dict get $row stripe]
     lassign [dict get $row box] - - xend ytop
-    set padlow [expr {[rule gat.to_act]}]
     set padhigh [expr {[rule cnt.gat_to_act] + $cut + [rule cnt.gat_enclosure]}]
     set padhalf [expr {$cut / 2.0 + [rule cnt.gat_enclosure]}]
     set contacts {a {} b {} dummy {}}
-    foreach x $gatex owner $owners {
-        set centre [expr {$x + $l / 2.0}]
-        if {$owner eq "a"} {
-            rect poly $x $ytop [expr {$x + $l}] [expr {$ytop + $padhigh}]
-            rect poly [expr {$centre - $padhalf}] [expr {$ytop + $padlow}] [expr {$centre + $padhalf}] [expr {$ytop + $padhigh}]
-            rect pc [expr {$centre - $cut / 2.0}] [expr {$ytop + [rule cnt.gat_to_act]}] [expr {$centre + $cut / 2.0}] [expr {$ytop + [rule cnt.gat_to_act] + $cut}]
-            rect poly $x [expr {$y0 - [rule gat.endcap]}] [expr {$x + $l}] $y0
-        } else {
-            rect poly $x [expr {$y0 - $padhigh}] [expr {$x + $l}] $y0
-            rect poly [expr {$centre - $padhalf}] [expr {$y0 - $padhigh}] [expr {$centre + $padhalf}] [expr {$y0 - $padlow}]
-            rect pc [expr {$centre - $cut / 2.0}] [expr {$y0 - [rule cnt.gat_to_act] - $cut}] [expr {$centre + $cut / 2.0}] [expr {$y0 - [rule cnt.gat_to_act]}]
-            rect poly $x $ytop [expr {$x + $l}] [expr {$ytop + [rule gat.endcap]}]
-        }
-        dict lappend contacts $owner $centre
+    for {set i 0} {$i < $gates} {incr i} {
+        set owner [lindex $owners $i]
+        gatecontact $row $i [expr {$owner eq "a" ? 1 : -1}]
+        dict lappend contacts $owner [expr {[lindex $gatex $i] + $l / 2.0}]
     }
 
     # place the Metal2 tracks over the diffusion: drain B, source, drain A
