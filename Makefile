@@ -8,7 +8,8 @@ export PDK := ihp-sg13g2
 
 CELLS := ota_array ota_tails
 PRIMITIVES := mirror_small mirror_medium mirror_large
-GDS := $(patsubst %,build/gds/%.gds,$(CELLS) $(PRIMITIVES))
+WIDE := wide_pair_n_short wide_pair_n_long wide_pair_p_short wide_pair_p_long wide_mirror_n wide_mirror_p
+GDS := $(patsubst %,build/gds/%.gds,$(CELLS) $(PRIMITIVES) $(WIDE))
 LIBRARY := $(wildcard lib/rivec/*.tcl)
 
 .PHONY: all layout signoff ringcheck check study clean
@@ -28,6 +29,12 @@ build/gds/mirror_%.gds: layout/mirror_cases.tcl $(LIBRARY)
 	mkdir -p build/magic/mirror_$* build/gds
 	cd build/magic/mirror_$* && $(MAGIC) ../../../$< ../../../$@ > magic.log 2>&1 || { cat magic.log; exit 1; }
 	grep '^rivec:' build/magic/mirror_$*/magic.log
+
+# wide-finger cases, checked by Magic DRC only
+build/gds/wide_%.gds: layout/wide_cases.tcl $(LIBRARY)
+	mkdir -p build/magic/wide_$* build/gds
+	cd build/magic/wide_$* && $(MAGIC) ../../../$< ../../../$@ > magic.log 2>&1 || { cat magic.log; exit 1; }
+	grep '^rivec:' build/magic/wide_$*/magic.log
 
 signoff: layout
 	signoff run signoff/modulator.toml

@@ -84,6 +84,44 @@ check pair_tracks_apart {
     }
 }
 
+# lower edge of each of the pair's Metal2 tracks, and the gaps between them
+proc pair_tracks {w} {
+    set pair [rivec::pair -w $w]
+    set edges {}
+    foreach net {db s da} {
+        lassign [dict get $pair $net] layer x1 y1 x2 y2
+        lappend edges $y1 $y2
+    }
+    lassign $edges b1 t1 b2 t2 b3 t3
+    return [list [expr {$t1 - $b1}] [expr {$b2 - $t1}] [expr {$b3 - $t2}]]
+}
+
+check pair_tracks_at_wide_limit {
+    lassign [pair_tracks 1.83] width gap1 gap2
+    if {$width > 0.39 + 1e-9 || $gap1 < 0.21 - 1e-9 || $gap2 < 0.21 - 1e-9} {
+        error "tracks $width um wide, $gap1 and $gap2 um apart"
+    }
+}
+
+check pair_tracks_past_wide_limit {
+    foreach w {1.84 2.0 4.0} {
+        lassign [pair_tracks $w] width gap1 gap2
+        if {$gap1 < 0.24 - 1e-9 || $gap2 < 0.24 - 1e-9} {
+            error "w $w: tracks $width um wide, $gap1 and $gap2 um apart; at 0.21 um they would pass 0.39 um, so Mn.e needs 0.24 um"
+        }
+    }
+}
+
+check pair_tracks_wide_on_grid {
+    foreach w {1.84 2.0 3.3 4.0} {
+        foreach edge [pair_tracks $w] {
+            if {abs($edge / 0.005 - round($edge / 0.005)) > 1e-6} {
+                error "w $w gives a track edge of $edge um, off the 5 nm grid"
+            }
+        }
+    }
+}
+
 check guardring_closed {
     set ::painted {}
     rivec::guardring -type p -box {0 0 10 5}

@@ -5,7 +5,8 @@ set text [read $makefile]
 close $makefile
 regexp -line {^CELLS := (.*)$} $text -> cells
 regexp -line {^PRIMITIVES := (.*)$} $text -> primitives
-lappend cells {*}$primitives
+regexp -line {^WIDE := (.*)$} $text -> wide
+lappend cells {*}$primitives {*}$wide
 
 foreach cell $cells {
     check magic_drc_$cell [list apply {{root cell} {

@@ -31,6 +31,14 @@ proc rivec::pair {args} {
     if {$trackwidth < [rule mn.width] - 1e-9} {
         error "rivec::pair: w $w is too narrow for three Metal2 tracks"
     }
+
+    # a track wider than 0.39 um needs the wide-line space of Mn.e; round it
+    # down to 10 nm so that every via centre stays on the grid
+    if {$trackwidth > 0.39} {
+        set trackspace [rule mn.wide_space]
+        set trackwidth [expr {($w - 2 * $inset - 2 * $trackspace) / 3.0}]
+        set trackwidth [expr {floor($trackwidth / 0.01 + 1e-6) * 0.01}]
+    }
     if {$option(-type) ni {n p}} {
         error "rivec::pair: type must be n or p"
     }

@@ -82,6 +82,24 @@ of a device's two slots, even) and `-type`. Its drain tracks share the finger wi
 ten devices need `-w` of at least 4.13 um. The rule values are in lib/rivec/rules.tcl,
 cited from the SG13G2 Layout Rules by section.
 
+## Magic DRC in make check
+
+The kit's KLayout deck, as `signoff` runs it, does not report Mn.e of the SG13G2 Layout
+Rules, section 5.17 (0.24 um beside a Metal line wider than 0.39 um with more than 1 um
+of parallel run) where both lines are wide: its separation check finds no edge pair
+there. A pair at a finger width of 2 um broke it with four errors that sign-off did not
+show. Magic's DRC does report it, so every layout script writes its Magic DRC count
+beside its GDS, and `make check` fails on any count above zero. That count stands in
+for Mn.e where the kit's deck is blind.
+
+The Makefile's `WIDE` list holds generator cases at wide fingers for this check alone:
+the pair at 2 um and 4 um fingers, n and p, with short (0.13 um) and long (1 um) gates,
+and the mirror at 3 um fingers, n and p, whose drain tracks are wider than 0.39 um. The
+pair and the mirror both switch their Metal2 tracks to the 0.24 um space once a track
+would be wider than 0.39 um. `rivec::guardring` draws no line beside its own sides, but
+its Metal1 of 0.36 um is over 0.3 um wide, so you keep Metal1 inside it at least 0.22 um
+away (Metal1 rule M1.e).
+
 ## Guard rings
 
 R/C extraction cannot see a missing guard ring, so `make check` runs

@@ -10,6 +10,13 @@ from the layout. The ring check of `make check` covers every case too.
 Only the mirror cases are built so far. The pair, cross-quad, switch-quad, capacitor and
 resistor cases are listed in signoff/pending.
 
+layout/wide_cases.tcl draws six more cases that only Magic's DRC checks, each in its
+guard ring: the pair at finger widths of 2 and 4 um (n and p, gates of 0.13 and 1 um)
+and the mirror at 3 um (n and p). Before the pair switched its tracks to the wide-line
+space, the four pair cases gave four Magic DRC errors each (M2.e, 0.21 um beside a
+track of over 0.39 um), which the kit's deck does not report. `make check` now shows a
+count of zero for all six (run of 22 December 2026).
+
 ## Mirror
 
 layout/mirror_cases.tcl draws all three cases with `rivec::mirror`, the reference in the
