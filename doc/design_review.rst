@@ -38,7 +38,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - TIA at 1.5 mA a side with Rf of 200 ohm, typical total at most 7.9 mA. The bias
        cell is characterised first and gets a CTAT branch if its rise stays above 40 %.
-     - bias_reference bench and supply_current (not built)
+       It has one: the reference rises 19 % from tt_27 to ff_125 (F12).
+     - bias rows at every corner in signoff run; supply_current (not built)
    * - R4
      - A trim LSB of 3 % of ratio and the worst of 40 samples gave 5.3 % EVM.
      - serious
@@ -135,6 +136,16 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - The wakeup bench and the buffer-tail fault run with b2_sel = b3_sel = 0.
      - wakeup bench and the buffer-tail fault (not built)
+   * - D1
+     - Benches held the current and the trim range with flat ideal bias, so a core
+       drawing 8.5 mA passed an 11 mA row that the measured reference rise takes to
+       12.9 mA at ff_125, and the trim span looked wider than it is.
+     - serious
+     - bias_reference is built and characterised first, on its schematic at the seven
+       corners, and later benches take their bias from it. Its bench loads each tail
+       output with an extracted ota_tails.
+     - bias rows at every corner in signoff run; vga_ota and core benches fed from
+       bias_reference (not built)
    * - F1
      - The plan gave the three fixed units a straight pair only, so the gate-drain
        feedthrough of three pairs was not cancelled. The small state then lagged the
@@ -213,3 +224,48 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - Narrow minimum-length output devices, and a row for the decoder in the power-down
        table.
      - powerdown bench (not built)
+   * - F9
+     - rivec::pair kept its Metal2 tracks 0.21 um apart at every finger width. From about
+       1.9 um of finger a track is over 0.39 um wide and Mn.e asks for 0.24 um. A pair at
+       2 um gave four Magic DRC errors that the kit's KLayout deck, as signoff runs it,
+       does not report.
+     - serious
+     - The pair, like the mirror, takes the wide-line space once a track would pass
+       0.39 um. Six wide-finger cases (layout/wide_cases.tcl) must show a Magic DRC count
+       of zero in make check, which stands in for Mn.e.
+     - wide-finger cases and the track tests in make check
+   * - F10
+     - The bias reference's start-up misses 5 ns at the hot corners: 9.3 to 11.2 ns at
+       tt_125, ff_125 and ss_125 (signoff run, schematic). Its detector lets the loops go
+       near 0.7 V of pmos line, where they still carry little current.
+     - serious
+     - Open. Three versions are recorded in doc/bias_reference.md; the kept one meets
+       5 ns at tt_27 and the cold corners without overshoot.
+     - bias_start at every corner, listed in signoff/pending
+   * - F11
+     - The input and quad levels come from a divider of about 60 kohm. With the plan's
+       2 kohm feeds and coupling capacitors on them, vcm takes 291 ns and vquad 521 ns to
+       come within 1 % (plain ngspice, bench/bias.sp, mos_tt, 27 C), against 15 ns in
+       the wake-up budget. A stiff divider switched on by the kick alone left vquad at
+       0.12 V when the kick ended.
+     - serious
+     - Open. The block needs a stiff level and shorted feeds while the kick is high;
+       the cell exports the kick for that.
+     - wakeup bench (not built)
+   * - F12
+     - A constant-gm loop alone rose 61 % from tt_27 to ff_125 in this cell (plain
+       ngspice, its resistor voltage over its resistor), above the 40 % of the plan.
+     - serious
+     - A Vgs/R loop of the same current, falling with temperature, is added to it. The
+       reference then rises 19 % and stays between 0.88 and 1.19 of its tt_27 value at
+       the seven corners.
+     - bias_ref_current at every corner in signoff run
+   * - F13
+     - In power-down the pull-ups hold the pmos lines at vdd, so every nmos below such a
+       line has vdd on its drain. The tail feeder (20/1 um) leaked 0.79 uA and the cell
+       1.46 uA at ff_125 (plain ngspice, mos_ff, 125 C).
+     - serious
+     - Each such nmos has an off switch in series. The master diode and the tail feeder
+       switches both drop 3.0 mV, so their ratio holds, and the loop switches 1.5 mV (plain
+       ngspice, mos_tt, 27 C). The cell draws at most 0.476 uA, 5 % under its row.
+     - bias_power_down at every corner in signoff run

@@ -47,6 +47,12 @@ row.
 You can refresh the locked files with `rsync -rl --exclude pending ../shared/lock/ .` and
 compare them with `signoff lock`.
 
+A cell that is not drawn yet is listed in signoff/modulator.toml as a `[[cell]]` with
+`layout = ""`, so `signoff` runs its rows on the hand-written schematic and lists each
+row as pending on its layout. The bias reference is proved that way first, and its
+bench, bench/bias.sp, loads each tail output with an extracted ota_tails
+(doc/bias_reference.md).
+
 To see every figure of one testbench at one corner while you work, run for example
 
 ```

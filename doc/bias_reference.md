@@ -1,0 +1,157 @@
+# Bias reference
+
+The cell `bias_reference` feeds every tail, mirror and level of the block from one
+reference current, and starts it from a kick when `en` rises. It is proved on its
+schematic, netlist/bias_reference.spice, and listed in signoff/modulator.toml with
+`layout = ""` until it is drawn. Its bench is bench/bias.sp.
+
+## Circuit
+
+The reference current is the sum of two self-biased loops of 10 uA each at tt_27.
+
+- A constant-gm loop: M1 (1/0.5 um) and M2 (four times M1) with Rs of 10.5 kohm of
+  rppd in M2's source, and a pmos mirror above them. Its current rises with
+  temperature.
+- A Vgs/R loop, the CTAT branch that the Bias reference section of the plan names:
+  R3 (38.7 kohm of rppd) carries the gate-source voltage of M5 (2/0.5 um), and M6 closes
+  the loop. Its current falls with temperature.
+
+Five pmos copies of each loop feed the master diode, 100 uA at tt_27, so that its line,
+which carries every sink, charges quickly. Every sink is a 2/1 um unit or a multiple of
+it at 20 uA a unit. The tails are sourced from a pmos line whose diode runs at 200 uA,
+each tail output the same size as that diode (40/1 um). The levels come from one rppd
+divider, 5/6 and 5/24 of vdd.
+
+The kick is a pulse of 8 to 13 ns from `en` rising, from an rppd and cap_cmim delay. It
+does two things:
+
+- It powers a detector on each loop's pmos line, which pulls that line down while it is
+  above about 0.8 V. The loop is seeded below its operating point and climbs the rest
+  of the way by itself. The detector's first stage runs whenever the cell is enabled, so
+  its output does not swing when the kick ends and kick the loops (an earlier version did,
+  by 4 %).
+- It doubles each OTA's tail current for its length, into a second diode the size of
+  an ota_tails tail, both switched at their sources, so the tail line charges at twice
+  the current and settles at the same voltage (review finding F6).
+
+In power-down every pmos line is pulled to vdd and every nmos line and both levels to
+vss. Each nmos whose drain then sits at vdd (M2, M6, the master diode and the tail
+feeder) has an off switch in series. Without them, the tail feeder alone leaked 0.79 uA
+at ff_125. The master's and the feeder's switches both drop 3.0 mV at tt_27, so the ratio
+between them holds.
+
+## Outputs
+
+Design values at tt_27 and 1.2 V. The figures are from `signoff run
+signoff/modulator.toml` on the schematic (run of 22 December 2026), the sinks held at
+0.6 V and each tail output into an extracted ota_tails.
+
+| Port | Kind | Design | tt_27 | Range over the seven corners |
+|---|---|---|---|---|
+| tail_i, tail_q | sourced into each OTA's tail diode | 200 uA | 194.8 uA | 170.0 to 234.5 uA |
+| steer_i, steer_q | sunk, the tail of each OTA's steering replica | 200 uA | 205.2 uA | 181.4 to 244.7 uA |
+| tia | sunk from the TIA's pmos load diode | 50 uA | 52.5 uA | 47.1 to 61.8 uA |
+| buf_i, buf_q | sunk, the bias of each class-AB buffer; their mean is the reference figure | 20 uA | 20.5 uA | 18.1 to 24.5 uA |
+| shift_ip, shift_in, shift_qp, shift_qn | sunk through each active-inductor load's Rg | 20 uA | 20.5 uA | 18.1 to 24.5 uA |
+| vcm | input common-mode level | 1.0 V | 0.983 V | 0.981 to 0.986 V |
+| vquad | quad channel level | 0.25 V | 0.252 V | 0.2516 to 0.2540 V |
+| kick | the start-up pulse, for the coupling networks of the block | 10 ns | 10.3 ns | 8.4 to 12.6 ns |
+
+The steering replica runs at 200 uA into 1:1 diodes the size of a tail (review finding
+F4), not at the 50 uA that the issue for this cell names. The cell draws 747 uA from its
+own supply at tt_27 (tails, master, loops and divider), and the sinks draw 570 uA more
+through the cells they feed. That is about 1.0 mA above the 0.3 mA that the Supply
+current budget of the plan gives this line. Because the reference rises only 19 % to
+ff_125 instead of 52 %, the typical total can reach about 9.8 mA before ff_125 reaches
+the 12 mA row, so the typical target of 7.9 mA in the plan has room for it.
+
+## Corner table
+
+From the same run. The reference current is the mean of the two buffer sinks.
+
+| Corner | Reference (uA) | Start-up (ns) | Within 1 % (ns) | Tail wake (ns) | Power-down (uA) | vquad (V) | vcm (V) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 20.52 | 3.64 | 4.80 | 11.66 | 0.0029 | 0.2521 | 0.9832 |
+| tt_m40 | 19.75 | 4.73 | 9.81 | 10.68 | 0.0008 | 0.2521 | 0.9842 |
+| tt_125 | 22.09 | 9.78 | 15.11 | 11.41 | 0.1336 | 0.2527 | 0.9825 |
+| ff_m40 | 21.68 | 5.13 | 9.52 | 8.83 | 0.0031 | 0.2531 | 0.9857 |
+| ff_125 | 24.47 | 9.34 | 14.55 | 11.33 | 0.4756 | 0.2540 | 0.9845 |
+| ss_m40 | 18.14 | 3.77 | 8.85 | 13.16 | 0.0002 | 0.2516 | 0.9834 |
+| ss_125 | 20.22 | 11.23 | 16.88 | 11.75 | 0.0412 | 0.2521 | 0.9814 |
+| row | 14 to 28 | at most 5 | | at most 10 | at most 0.5 | 0.225 to 0.275 | 0.9 to 1.1 |
+
+Start-up is the time from `en` rising until the reference stays within 10 % of its final
+value. Tail wake is the time from that moment until a tail unit of the extracted
+ota_tails stays within 1 % of its final current.
+
+### Rise from tt_27 to ff_125
+
+The reference rises from 20.52 uA at tt_27 to 24.47 uA at ff_125, by 19 %. The
+constant-gm loop alone rises from 9.41 uA to 15.2 uA, by 61 %, and the Vgs/R loop falls
+from 9.79 uA to 7.01 uA (plain ngspice, each loop's resistor voltage over its resistor
+at the corner's sheet resistance, mos_tt 27 C and mos_ff 125 C with res_bcs). The plan
+measured 52 % for a beta multiplier alone. So the CTAT branch is in the cell, and with
+it the rise is well under the 40 % that the plan sets. Over all seven corners the
+reference stays between 0.88 and 1.19 times its value at tt_27, inside the row's 0.7
+to 1.4.
+
+## Hand calculation at tt_27
+
+In strong inversion the constant-gm loop carries
+
+    I = 2 (1 - 1/sqrt(K))^2 / (K' (W/L)1 Rs^2)
+
+with K = 4, (W/L)1 = 2 and Rs = 260 ohm x 20.2/0.506 + 2 x 70 ohm = 10.5 kohm. K' of a
+1/0.5 um sg13_lv_nmos, from the slope of the square root of its drain current between
+0.45 and 0.75 V of gate voltage at 0.6 V of drain (plain ngspice, mos_tt, 27 C), is
+240 to 281 uA/V2, so take 270 uA/V2. Then
+
+    I = 2 x 0.25 / (270e-6 x 2 x 1.1025e8) = 8.4 uA
+
+against 9.41 uA simulated, 12 % more. M1 sits near the edge of moderate inversion
+(0.457 V of gate voltage), where the square law reads a little low. The comparison
+would catch a factor of 2 in the resistor, the device ratio or the mirror.
+
+## Crossings outside CI
+
+Plain ngspice with bench/bias.sp, the kit's corner libraries chosen one by one (run of
+22 December 2026).
+
+| Case | Reference (uA) | Tail (uA) | vquad (V) | vcm (V) | Power-down (uA) | Start-up (ns) | Tail wake (ns) |
+|---|---|---|---|---|---|---|---|
+| mos_ss, res_wcs, cap_wcs, -40 C, 1.08 V | 16.29 | 145.7 | 0.2268 | 0.8827 | 0.0001 | 5.08 | 12.33 |
+| mos_ff, res_bcs, cap_bcs, 125 C, 1.08 V | 23.33 | 216.2 | 0.2290 | 0.8846 | 0.454 | 9.43 | 11.32 |
+| mos_ss, res_bcs, cap_bcs, -40 C | 22.69 | 209.6 | 0.2519 | 0.9798 | 0.0002 | 4.23 | 6.00 |
+| mos_ss, res_bcs, cap_bcs, 125 C | 25.81 | 237.2 | 0.2525 | 0.9773 | 0.041 | 10.96 | 11.16 |
+| mos_ff, res_wcs, cap_wcs, -40 C | 17.21 | 168.2 | 0.2525 | 0.9883 | 0.0031 | 5.97 | 11.48 |
+| mos_ff, res_wcs, cap_wcs, 125 C | 19.11 | 186.6 | 0.2533 | 0.9873 | 0.476 | 9.36 | 9.29 |
+
+The levels are fractions of vdd, so at 1.08 V they sit at 0.227 and 0.883 V. That is
+inside the headroom plan, which sets the switch overdrive and the OTA stack at 1.08 V,
+but vcm falls below the 0.9 V that the row holds at 1.2 V. At ss_m40 and 1.08 V the tail
+outputs lose headroom: 145.7 uA is 8.9 times the reference against 9.5 times at 1.2 V.
+The reference stays inside 0.7 to 1.4 of its design value in every crossing.
+
+## What is open
+
+Each of these is in signoff/pending with its figure.
+
+- Start-up misses 5 ns at the hot corners: 9.3 to 11.2 ns at tt_125, ff_125 and
+  ss_125. There the detector lets the pmos lines go near 0.7 V, where the loops still
+  carry little current, and they climb the rest by themselves in 7 to 9 ns. Three
+  versions were tried: a detector on the nmos side with a strong pull-down started in
+  1.5 ns but overshot to twice the current and took 11 ns to come back; a detector on
+  the pmos line powered by the kick seeded cleanly but kicked the loops by 4 to 12 %
+  when the kick ended; a lower threshold oscillated, and a higher one left the loops
+  unstarted at five corners. The kept version meets 5 ns at the cold corners and tt_27.
+- Tail wake misses 10 ns at six corners (8.8 to 13.2 ns), with the boost. The tail line
+  follows the pmos line of the tails, which settles in about 10 ns at 200 uA.
+- The levels come from a divider of about 60 kohm. With the 2 kohm feeds and coupling
+  capacitors of the plan on them (bench/bias.sp run to 600 ns in plain ngspice, mos_tt,
+  27 C), vcm is within 1 % 291 ns after `en` and vquad 521 ns after, against the 15 ns
+  of the Wake-up budget. The coupling networks are the block's, and the `kick` output is
+  there for the switches that will short their feeds and a stiff level during wake-up.
+  A stiff divider switched on by the kick alone was tried and left vquad at 0.12 V when
+  the kick ended, so it was taken out.
+- The power-down current at ff_125 is 0.476 uA against 0.5 uA, 5 % of margin.
+- The cell is not drawn yet, so every bias row is also pending on its layout.
