@@ -22,7 +22,8 @@ it at 20 uA a unit. The tails are sourced from a pmos line whose diode runs at 2
 each tail output the same size as that diode (40/1 um). The levels come from one rppd
 divider, 5/6 and 5/24 of vdd.
 
-The kick is a pulse of 8 to 13 ns from `en` rising, from an rppd and cap_cmim delay. It
+The kick is a pulse of 8.4 to 12.6 ns from `en` rising at the seven corners, from an
+rppd and cap_cmim delay. It
 does two things:
 
 - It powers a detector on each loop's pmos line, which pulls that line down while it is
@@ -59,10 +60,10 @@ signoff/modulator.toml` on the schematic (run of 22 December 2026), the sinks he
 
 The steering replica runs at 200 uA into 1:1 diodes the size of a tail (review finding
 F4), not at the 50 uA that the issue for this cell names. The cell draws 747 uA from its
-own supply at tt_27 (tails, master, loops and divider), and the sinks draw 570 uA more
+own supply at tt_27 (tails, master, loops and divider), and the sinks draw 586 uA more
 through the cells they feed. That is about 1.0 mA above the 0.3 mA that the Supply
 current budget of the plan gives this line. Because the reference rises only 19 % to
-ff_125 instead of 52 %, the typical total can reach about 9.8 mA before ff_125 reaches
+ff_125 instead of 52 %, the typical total can reach about 10 mA before ff_125 reaches
 the 12 mA row, so the typical target of 7.9 mA in the plan has room for it.
 
 ## Corner table
@@ -144,8 +145,9 @@ Each of these is in signoff/pending with its figure.
   the pmos line powered by the kick seeded cleanly but kicked the loops by 4 to 12 %
   when the kick ended; a lower threshold oscillated, and a higher one left the loops
   unstarted at five corners. The kept version meets 5 ns at the cold corners and tt_27.
-- Tail wake misses 10 ns at six corners (8.8 to 13.2 ns), with the boost. The tail line
-  follows the pmos line of the tails, which settles in about 10 ns at 200 uA.
+- Tail wake misses 10 ns at six corners (8.8 to 13.2 ns), with the boost. The boost ends
+  with the kick, and the rest of the settling is the tail line's own, fed from the pmos
+  line of the tails; which of the two sets the time was not taken further.
 - The levels come from a divider of about 60 kohm. With the 2 kohm feeds and coupling
   capacitors of the plan on them (bench/bias.sp run to 600 ns in plain ngspice, mos_tt,
   27 C), vcm is within 1 % 291 ns after `en` and vquad 521 ns after, against the 15 ns
