@@ -269,3 +269,12 @@ the cell or bench that will cover it, and signoff/pending lists it.
        switches both drop 3.0 mV, so their ratio holds, and the loop switches 1.5 mV (plain
        ngspice, mos_tt, 27 C). The cell draws at most 0.476 uA, 5 % under its row.
      - bias_power_down at every corner in signoff run
+   * - F14
+     - The two tail outputs of the bias reference (40/1 um pmos each) differ by 0.41 %
+       sigma (40 samples, schematic, tt_27, signoff sim), and each OTA's gain follows its
+       tail current, against 0.4 % of I against Q gain sigma in the EVM budget for
+       everything.
+     - serious
+     - Open. Four times the area of each tail output halves it; the cost is the
+       capacitance of the pmos line of the tails, which the tail wake already misses on.
+     - evm_8psk_mismatch and evm_16qam_mismatch (not built)

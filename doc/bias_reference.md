@@ -113,6 +113,26 @@ against 9.41 uA simulated, 12 % more. M1 sits near the edge of moderate inversio
 (0.457 V of gate voltage), where the square law reads a little low. The comparison
 would catch a factor of 2 in the resistor, the device ratio or the mirror.
 
+## Mismatch
+
+`signoff sim signoff/modulator.toml bias --corner tt_27 --schematic --samples 40`, with
+the fixed seeds of signoff (run of 22 December 2026; ota_tails on its schematic there).
+
+| Figure | Nominal | 40 samples | Sigma |
+|---|---|---|---|
+| reference | 20.52 uA | 17.15 to 22.59 uA | 1.12 uA, 5.5 % |
+| tail_i against tail_q | 0 % | -0.82 to +0.90 % | 0.41 % |
+| vquad | 0.2521 V | 0.2501 to 0.2547 V | 1.1 mV |
+| vcm | 0.9832 V | 0.9806 to 0.9854 V | 1.0 mV |
+| start-up | 3.64 ns | 3.16 to 4.37 ns | 0.30 ns |
+| tail wake | 11.8 ns | 10.0 to 14.4 ns | 0.77 ns |
+
+Every sample keeps the reference inside 0.7 to 1.4 of its design value. The tail outputs
+of the two OTAs differ by 0.41 % sigma. The OTA gain follows its tail current, so this
+alone takes up to the whole 0.4 % of I against Q gain sigma that the EVM budget allows
+(finding F14). Four times the area of each tail output would halve it, at four times the
+capacitance on the pmos line of the tails.
+
 ## Crossings outside CI
 
 Plain ngspice with bench/bias.sp, the kit's corner libraries chosen one by one (run of
@@ -156,4 +176,6 @@ Each of these is in signoff/pending with its figure.
   A stiff divider switched on by the kick alone was tried and left vquad at 0.12 V when
   the kick ended, so it was taken out.
 - The power-down current at ff_125 is 0.476 uA against 0.5 uA, 5 % of margin.
+- The tail outputs differ by 0.41 % sigma between I and Q (F14), the whole I against Q
+  gain allowance of the EVM budget.
 - The cell is not drawn yet, so every bias row is also pending on its layout.
