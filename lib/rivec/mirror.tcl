@@ -37,22 +37,15 @@ proc rivec::mirror {args} {
         error "rivec::mirror: diode $option(-diode) is not one of the devices"
     }
 
-    # size the drain tracks over the diffusion; a track wider than 0.39 um
-    # needs the wide-line space of Mn.e
+    # size the drain tracks over the diffusion, with the wide-line space of Mn.e
+    # where a track is wide
     set count [llength $devices]
-    set inset [expr {[rule cnt.act_enclosure] + [rule m1.endcap]}]
-    set space [rule mn.space]
-    set trackwidth [expr {($w - 2 * $inset - ($count - 1) * $space) / $count}]
-    if {$trackwidth > 0.39} {
-        set space [rule mn.wide_space]
-        set trackwidth [expr {($w - 2 * $inset - ($count - 1) * $space) / $count}]
+    if {[catch {tracks $w $count} fit]} {
+        error [string map {rivec::tracks rivec::mirror} $fit]
     }
-    if {$trackwidth < [rule mn.width] - 1e-9} {
-        error "rivec::mirror: w $w is too narrow for $count Metal2 tracks"
-    }
-
-    # round the tracks down to 10 nm, so that every via centre is on the grid
-    set trackwidth [expr {floor($trackwidth / 0.01 + 1e-6) * 0.01}]
+    set inset [dict get $fit inset]
+    set trackwidth [dict get $fit width]
+    set space [dict get $fit space]
 
     # list gate owners: dummy, first half, mirrored second half, dummy
     set order [concat $devices [lreverse $devices]]

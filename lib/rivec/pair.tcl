@@ -25,20 +25,12 @@ proc rivec::pair {args} {
         error "rivec::pair: fingers ($option(-fingers)) must be an even multiple of 2 x count"
     }
     set cut [rule cnt.size]
-    set trackspace [rule mn.space]
-    set inset [expr {[rule cnt.act_enclosure] + [rule m1.endcap]}]
-    set trackwidth [expr {($w - 2 * $inset - 2 * $trackspace) / 3.0}]
-    if {$trackwidth < [rule mn.width] - 1e-9} {
-        error "rivec::pair: w $w is too narrow for three Metal2 tracks"
+    if {[catch {tracks $w 3} fit]} {
+        error [string map {rivec::tracks rivec::pair} $fit]
     }
-
-    # a track wider than 0.39 um needs the wide-line space of Mn.e; round it
-    # down to 10 nm so that every via centre stays on the grid
-    if {$trackwidth > 0.39} {
-        set trackspace [rule mn.wide_space]
-        set trackwidth [expr {($w - 2 * $inset - 2 * $trackspace) / 3.0}]
-        set trackwidth [expr {floor($trackwidth / 0.01 + 1e-6) * 0.01}]
-    }
+    set inset [dict get $fit inset]
+    set trackwidth [dict get $fit width]
+    set trackspace [dict get $fit space]
     if {$option(-type) ni {n p}} {
         error "rivec::pair: type must be n or p"
     }

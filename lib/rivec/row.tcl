@@ -109,3 +109,22 @@ proc rivec::gatecontact {row index side} {
     rect metal1 {*}$pad
     return $pad
 }
+
+# Size COUNT equal Metal2 tracks over a diffusion of finger width W. A track wider
+# than mn.wide_width needs the wide-line space of Mn.e; tracks are rounded down to
+# 10 nm so that every via centre is on the grid. Returns a dict with inset (from
+# the diffusion edge to the first track), width and space.
+proc rivec::tracks {w count} {
+    set inset [expr {[rule cnt.act_enclosure] + [rule m1.endcap]}]
+    set space [rule mn.space]
+    set width [expr {($w - 2 * $inset - ($count - 1) * $space) / $count}]
+    if {$width > [rule mn.wide_width]} {
+        set space [rule mn.wide_space]
+        set width [expr {($w - 2 * $inset - ($count - 1) * $space) / $count}]
+    }
+    if {$width < [rule mn.width] - 1e-9} {
+        error "rivec::tracks: w $w is too narrow for $count Metal2 tracks"
+    }
+    set width [expr {floor($width / 0.01 + 1e-6) * 0.01}]
+    return [dict create inset $inset width $width space $space]
+}

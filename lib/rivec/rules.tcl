@@ -33,6 +33,7 @@ namespace eval rivec {
         mn.width          0.20
         mn.space          0.21
         mn.wide_space     0.24
+        mn.wide_width     0.39
         nw.p_enclosure    0.31
         nw.n_space        0.31
         nw.tie_enclosure  0.24

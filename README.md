@@ -77,7 +77,7 @@ rivec::guardring -type p -box {-2 -2 8 4}
 |---|---|---|
 | `rivec::pair` | two matched devices in ABBA order, a dummy gate at each end tied to the sources, the A gates strapped above and the B gates below in Metal1, three Metal2 tracks over the diffusion | a, b (Metal1 straps), da, db, s (Metal2 tracks), bbox, gates |
 | `rivec::mirror` | matched devices in one-dimensional common centroid, each with a slot in the left half and the mirrored slot in the right half, dummy gates at the ends, one Metal2 drain track per device over the diffusion, one gate track per net above, a source bus below | drain.NAME, gate.NET (Metal2 tracks), source (Metal1 bus), bbox, gates |
-| `rivec::row` | one row of gates on a common diffusion with a contact column and Metal1 stripe on every region; `rivec::gatecontact` takes one gate to a poly contact above or below | gatex, regions, box, stripe |
+| `rivec::row` | one row of gates on a common diffusion with a contact column and Metal1 stripe on every region; `rivec::gatecontact` takes one gate to a poly contact above or below; `rivec::tracks` sizes equal Metal2 tracks over a finger, with the wide-line space of Mn.e where a track is over 0.39 um, for the pair and the mirror | gatex, regions, box, stripe |
 | `rivec::guardring` | a closed ring of p+ substrate ties, or of n+ well ties in an n-well, with contacts and Metal1 all round | metal1, inner, outer |
 
 The pair takes `-w` (finger width, at least 1.26 um so that three Metal2 tracks fit),
