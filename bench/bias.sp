@@ -78,11 +78,22 @@ let vquad_v = v(vquad)
 let idd_ua = i(vcell) * 1e6
 print ref_ua tail_i_ua tail_q_ua tail_iq_pct steer_ua tia_ua shift_ua unit_ua vcm_v vquad_v idd_ua
 
-* power-down: the cell's own supply current
+* power-down: the cell's own supply current, and the sinks' leakage with vdd on
+* their drains, as a pull-up or a floating load leaves them in the block
+let vdd_v = v(supply)
+set vddv = "$&vdd_v"
 alter ven dc = 0
+foreach sink vsteeri vsteerq vtia vbufi vbufq vship vshin vshqp vshqn
+  alter $sink dc = $vddv
+end
 op
+let sinks = i(vsteeri) + i(vsteerq) + i(vtia) + i(vbufi) + i(vbufq) + i(vship) + i(vshin) + i(vshqp) + i(vshqn)
 let pd_ua = i(vcell) * 1e6
-print pd_ua
+let sinks_pd_ua = -sinks * 1e6
+print pd_ua sinks_pd_ua
+foreach sink vsteeri vsteerq vtia vbufi vbufq vship vshin vshqp vshqn
+  alter $sink dc = 0.6
+end
 
 * wake-up from en rising at 2 ns
 tran 20p 60n

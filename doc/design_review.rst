@@ -30,15 +30,15 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - The switchable units are steered digitally by b2_sel. Only the trim unit follows
        b2, through a degenerated steering pair.
-     - ota_array bench (large and small states by tail switching); vga_ota bench and both
-       mismatch rows (not built)
+     - ota_array bench (large and small states by tail switching); vga_ota bench, 0.033 %
+       of ratio per mV at tt_27; both mismatch rows (not built)
    * - R3
      - The TIA needed gm/Id of 20 and the reference rose 52 % at ff_125, so the supply
        current reached 13 to 18 mA.
      - serious
      - TIA at 1.5 mA a side with Rf of 200 ohm, typical total at most 7.9 mA. The bias
        cell is characterised first and gets a CTAT branch if its rise stays above 40 %.
-       It has one: the reference rises 19 % from tt_27 to ff_125 (F12).
+       It has one: the reference rises 21 % from tt_27 to ff_125 (F12).
      - bias rows at every corner in signoff run; supply_current (not built)
    * - R4
      - A trim LSB of 3 % of ratio and the worst of 40 samples gave 5.3 % EVM.
@@ -74,7 +74,7 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - A sink current through Rg holds the load's gate 0.2 V below its drain, so the
        stack needs about 0.95 V.
-     - vga_ota bench at ss_m40 and 1.08 V (not built)
+     - vga_ota_headroom_low_supply at ss_m40 and 1.08 V (71 mV) in signoff run; F15
    * - R9
      - Rf ties the TIA nmos gate to its drain, so in power-down the pmos load was the
        only off device, about 0.9 uA at ff_125.
@@ -146,6 +146,15 @@ the cell or bench that will cover it, and signoff/pending lists it.
        output with an extracted ota_tails.
      - bias rows at every corner in signoff run; vga_ota and core benches fed from
        bias_reference (not built)
+   * - D4
+     - A slope row of 0.08 % of ratio per mV contradicted the trim budget: with taps 20 mV
+       apart, a step of at most 1.1 % needs at most 0.055 % per mV.
+     - serious
+     - The OTA bench prints the ratio at each of the sixteen ladder levels, and its rows
+       hold the largest step to 1.1 % with a spare code on each side of 2.68. The
+       degenerated pmos replica gives 0.67 to 0.86 % a step and 0.029 to 0.036 % per mV
+       at the seven corners, and 1.07 % at ss_m40 and 1.08 V.
+     - vga_ota_step and vga_ota_range at every corner in signoff run
    * - F1
      - The plan gave the three fixed units a straight pair only, so the gate-drain
        feedthrough of three pairs was not cancelled. The small state then lagged the
@@ -240,7 +249,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
        near 0.7 V of pmos line, where they still carry little current.
      - serious
      - Open. Three versions are recorded in doc/bias_reference.md; the kept one meets
-       5 ns at tt_27 and the cold corners without overshoot.
+       5 ns at tt_27, tt_m40 and ss_m40 without overshoot, and takes 5.2 ns at ff_m40
+       (9.5 to 11.3 ns at the hot corners since the sinks have drain switches).
      - bias_start at every corner, listed in signoff/pending
    * - F11
      - The input and quad levels come from a divider of about 60 kohm. With the plan's
@@ -257,8 +267,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
        ngspice, its resistor voltage over its resistor), above the 40 % of the plan.
      - serious
      - A Vgs/R loop of the same current, falling with temperature, is added to it. The
-       reference then rises 19 % and stays between 0.88 and 1.19 of its tt_27 value at
-       the seven corners.
+       reference then rises 21 % and stays between 0.87 and 1.21 of its tt_27 value at
+       the seven corners (19 % and 0.88 to 1.19 before the sinks had drain switches).
      - bias_ref_current at every corner in signoff run
    * - F13
      - In power-down the pull-ups hold the pmos lines at vdd, so every nmos below such a
@@ -271,10 +281,43 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - bias_power_down at every corner in signoff run
    * - F14
      - The two tail outputs of the bias reference (40/1 um pmos each) differ by 0.41 %
-       sigma (40 samples, schematic, tt_27, signoff sim), and each OTA's gain follows its
+       sigma (40 samples, schematic, tt_27, signoff sim; 0.38 % with the sinks' drain switches,
+       whose devices change the draws), and each OTA's gain follows its
        tail current, against 0.4 % of I against Q gain sigma in the EVM budget for
        everything.
      - serious
      - Open. Four times the area of each tail output halves it; the cost is the
        capacitance of the pmos line of the tails, which the tail wake already misses on.
+     - evm_8psk_mismatch and evm_16qam_mismatch (not built)
+   * - F15
+     - The OTA stack has no room at hot corners. A 20/1.5 um tail needs a vdss of 0.34 to
+       0.36 V at 125 C, so with the inputs at 0.98 V the tail sat 23 mV below it at
+       ss_125 (schematic, signoff run). With vcm at 1.09 V every corner keeps 53 mV, but
+       ff_125 at 1.08 V keeps 31 mV and slow transistors with low rppd at 125 C keep
+       -5 mV, where the three margins add up to only 150 to 250 mV.
+     - serious
+     - vcm is 1.09 V (0.91 of vdd). The two crossings stay open. Tails of 40/1.5 um with
+       20 um switches gave 93 and 123 mV there (plain ngspice, schematic), at twice the
+       tail line's capacitance.
+     - vga_ota_headroom at every corner and vga_ota_headroom_low_supply at ss_m40 and
+       ff_125 at 1.08 V in signoff run; the crossing listed in signoff/pending
+   * - F16
+     - The bias bench held every sink at 0.6 V, so its power-down figure left out the
+       sinks. In the block the replica's pull-up and the loads' floating drains put vdd
+       on them, and one OTA drew 1.33 uA at ff_125 with en low (vga_ota bench, plain
+       ngspice).
+     - serious
+     - Each sink has an off switch at its drain, and the bias bench measures the sinks
+       with vdd on their drains, 0.20 uA at ff_125. The OTA then draws 0.48 uA.
+     - bias_sink_leakage and bias_power_down at every corner in signoff run
+   * - F17
+     - With in_n terminated, half of the drive is common mode, and any imbalance between
+       the outputs turns it into the same differential error in both states. The OTA's
+       ratio sigma is 0.58 % (40 samples, tt_27, signoff sim) against 0.4 %. The single
+       2/1 um level-shift sinks give 0.21 % of it and the array 0.27 %, against 0.13 % in
+       its own bench (plain ngspice, mismatch per device through mm_ok).
+     - serious
+     - Open. With the inputs driven in antiphase the ratio sigma is 0.34 %. Level-shift
+       sinks of nine units cut their share to 0.07 % but slowed the bias start-up at
+       tt_27 from 3.6 to 6.5 ns, so they were not kept.
      - evm_8psk_mismatch and evm_16qam_mismatch (not built)

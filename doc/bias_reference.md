@@ -20,7 +20,9 @@ Five pmos copies of each loop feed the master diode, 100 uA at tt_27, so that it
 which carries every sink, charges quickly. Every sink is a 2/1 um unit or a multiple of
 it at 20 uA a unit. The tails are sourced from a pmos line whose diode runs at 200 uA,
 each tail output the same size as that diode (40/1 um). The levels come from one rppd
-divider, 5/6 and 5/24 of vdd.
+divider, 0.91 and 5/24 of vdd. The input level was first 5/6 of vdd (1.0 V) and was
+raised to 1.09 V for the headroom of the OTA's tails at hot corners (finding F15,
+doc/vga_ota.md).
 
 The kick is a pulse of 8.4 to 12.6 ns from `en` rising at the seven corners, from an
 rppd and cap_cmim delay. It
@@ -39,30 +41,34 @@ In power-down every pmos line is pulled to vdd and every nmos line and both leve
 vss. Each nmos whose drain then sits at vdd (M2, M6, the master diode and the tail
 feeder) has an off switch in series. Without them, the tail feeder alone leaked 0.79 uA
 at ff_125. The master's and the feeder's switches both drop 3.0 mV at tt_27, so the ratio
-between them holds.
+between them holds. Every sink also has an off switch at its drain, because in the block
+the OTA's replica pull-up and the loads' floating drains put vdd there. Without them one
+OTA drew 1.33 uA at ff_125 with en low (finding F16). The drain switches drop about
+0.1 V, which the sinks' headroom allows.
 
 ## Outputs
 
 Design values at tt_27 and 1.2 V. The figures are from `signoff run
-signoff/modulator.toml` on the schematic (run of 22 December 2026), the sinks held at
-0.6 V and each tail output into an extracted ota_tails.
+signoff/modulator.toml` on the schematic (run of 22 December 2026, after the drain
+switches and the new vcm), the sinks held at 0.6 V and each tail output into an
+extracted ota_tails.
 
 | Port | Kind | Design | tt_27 | Range over the seven corners |
 |---|---|---|---|---|
 | tail_i, tail_q | sourced into each OTA's tail diode | 200 uA | 194.8 uA | 170.0 to 234.5 uA |
-| steer_i, steer_q | sunk, the tail of each OTA's steering replica | 200 uA | 205.2 uA | 181.4 to 244.7 uA |
-| tia | sunk from the TIA's pmos load diode | 50 uA | 52.5 uA | 47.1 to 61.8 uA |
-| buf_i, buf_q | sunk, the bias of each class-AB buffer; their mean is the reference figure | 20 uA | 20.5 uA | 18.1 to 24.5 uA |
-| shift_ip, shift_in, shift_qp, shift_qn | sunk through each active-inductor load's Rg | 20 uA | 20.5 uA | 18.1 to 24.5 uA |
-| vcm | input common-mode level | 1.0 V | 0.983 V | 0.981 to 0.986 V |
+| steer_i, steer_q | sunk from each OTA's steering replica | 200 uA | 200.4 uA | 174.4 to 241.1 uA |
+| tia | sunk from the TIA's pmos load diode | 50 uA | 50.8 uA | 44.7 to 60.6 uA |
+| buf_i, buf_q | sunk, the bias of each class-AB buffer; their mean is the reference figure | 20 uA | 19.9 uA | 17.3 to 24.0 uA |
+| shift_ip, shift_in, shift_qp, shift_qn | sunk through each active-inductor load's Rg | 20 uA | 19.9 uA | 17.3 to 24.0 uA |
+| vcm | input common-mode level | 1.09 V | 1.093 V | 1.091 to 1.096 V |
 | vquad | quad channel level | 0.25 V | 0.252 V | 0.2516 to 0.2540 V |
-| kick | the start-up pulse, for the coupling networks of the block | 10 ns | 10.3 ns | 8.4 to 12.6 ns |
+| kick | the start-up pulse, for the coupling networks of the block | 10 ns | 10.4 ns | 8.4 to 12.7 ns |
 
 The steering replica runs at 200 uA into 1:1 diodes the size of a tail (review finding
 F4), not at the 50 uA that the issue for this cell names. The cell draws 747 uA from its
-own supply at tt_27 (tails, master, loops and divider), and the sinks draw 586 uA more
+own supply at tt_27 (tails, master, loops and divider), and the sinks draw 571 uA more
 through the cells they feed. That is about 1.0 mA above the 0.3 mA that the Supply
-current budget of the plan gives this line. Because the reference rises only 19 % to
+current budget of the plan gives this line. Because the reference rises only 21 % to
 ff_125 instead of 52 %, the typical total can reach about 10 mA before ff_125 reaches
 the 12 mA row, so the typical target of 7.9 mA in the plan has room for it.
 
@@ -70,30 +76,33 @@ the 12 mA row, so the typical target of 7.9 mA in the plan has room for it.
 
 From the same run. The reference current is the mean of the two buffer sinks.
 
-| Corner | Reference (uA) | Start-up (ns) | Within 1 % (ns) | Tail wake (ns) | Power-down (uA) | vquad (V) | vcm (V) |
-|---|---|---|---|---|---|---|---|
-| tt_27 | 20.52 | 3.64 | 4.80 | 11.66 | 0.0029 | 0.2521 | 0.9832 |
-| tt_m40 | 19.75 | 4.73 | 9.81 | 10.68 | 0.0008 | 0.2521 | 0.9842 |
-| tt_125 | 22.09 | 9.78 | 15.11 | 11.41 | 0.1336 | 0.2527 | 0.9825 |
-| ff_m40 | 21.68 | 5.13 | 9.52 | 8.83 | 0.0031 | 0.2531 | 0.9857 |
-| ff_125 | 24.47 | 9.34 | 14.55 | 11.33 | 0.4756 | 0.2540 | 0.9845 |
-| ss_m40 | 18.14 | 3.77 | 8.85 | 13.16 | 0.0002 | 0.2516 | 0.9834 |
-| ss_125 | 20.22 | 11.23 | 16.88 | 11.75 | 0.0412 | 0.2521 | 0.9814 |
-| row | 14 to 28 | at most 5 | | at most 10 | at most 0.5 | 0.225 to 0.275 | 0.9 to 1.1 |
+| Corner | Reference (uA) | Start-up (ns) | Within 1 % (ns) | Tail wake (ns) | Power-down (uA) | Sinks off (uA) | vquad (V) | vcm (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 19.91 | 3.55 | 4.62 | 11.97 | 0.0029 | 0.0010 | 0.2521 | 1.0934 |
+| tt_m40 | 18.99 | 4.84 | 9.24 | 10.69 | 0.0008 | 0.0000 | 0.2521 | 1.0945 |
+| tt_125 | 21.58 | 9.88 | 15.51 | 11.27 | 0.1336 | 0.0546 | 0.2527 | 1.0926 |
+| ff_m40 | 21.06 | 5.19 | 9.13 | 8.89 | 0.0031 | 0.0002 | 0.2531 | 1.0961 |
+| ff_125 | 24.03 | 9.50 | 14.77 | 11.25 | 0.4756 | 0.2043 | 0.2540 | 1.0947 |
+| ss_m40 | 17.25 | 3.72 | 7.90 | 13.34 | 0.0002 | 0.0000 | 0.2516 | 1.0938 |
+| ss_125 | 19.62 | 11.31 | 17.44 | 11.55 | 0.0412 | 0.0078 | 0.2521 | 1.0914 |
+| row | 14 to 28 | at most 5 | | at most 10 | at most 0.5 | at most 0.3 | 0.225 to 0.275 | 0.9 to 1.1 |
 
 Start-up is the time from `en` rising until the reference stays within 10 % of its final
-value. Tail wake is the time from that moment until a tail unit of the extracted
+value. Sinks off is the leakage of all nine sinks with en low and vdd on their drains,
+the row bias_sink_leakage. Tail wake is the time from that moment until a tail unit of the extracted
 ota_tails stays within 1 % of its final current.
 
 ### Rise from tt_27 to ff_125
 
-The reference rises from 20.52 uA at tt_27 to 24.47 uA at ff_125, by 19 %. The
+The reference rises from 19.91 uA at tt_27 to 24.03 uA at ff_125, by 21 %. (Before the
+sinks had drain switches it read 20.52 and 24.47 uA, because the buffer sinks sat at
+0.6 V of drain instead of about the master's 0.49 V.) The
 constant-gm loop alone rises from 9.41 uA to 15.2 uA, by 61 %, and the Vgs/R loop falls
 from 9.79 uA to 7.01 uA (plain ngspice, each loop's resistor voltage over its resistor
 at the corner's sheet resistance, mos_tt 27 C and mos_ff 125 C with res_bcs). The plan
 measured 52 % for a beta multiplier alone. So the CTAT branch is in the cell, and with
 it the rise is well under the 40 % that the plan sets. Over all seven corners the
-reference stays between 0.88 and 1.19 times its value at tt_27, inside the row's 0.7
+reference stays between 0.87 and 1.21 times its value at tt_27, inside the row's 0.7
 to 1.4.
 
 ## Hand calculation at tt_27
@@ -116,20 +125,22 @@ would catch a factor of 2 in the resistor, the device ratio or the mirror.
 ## Mismatch
 
 `signoff sim signoff/modulator.toml bias --corner tt_27 --schematic --samples 40`, with
-the fixed seeds of signoff (run of 22 December 2026; ota_tails on its schematic there).
+the fixed seeds of signoff (run of 22 December 2026, after the drain switches of the
+sinks; ota_tails on its schematic there).
 
 | Figure | Nominal | 40 samples | Sigma |
 |---|---|---|---|
-| reference | 20.52 uA | 17.15 to 22.59 uA | 1.12 uA, 5.5 % |
-| tail_i against tail_q | 0 % | -0.82 to +0.90 % | 0.41 % |
-| vquad | 0.2521 V | 0.2501 to 0.2547 V | 1.1 mV |
-| vcm | 0.9832 V | 0.9806 to 0.9854 V | 1.0 mV |
-| start-up | 3.64 ns | 3.16 to 4.37 ns | 0.30 ns |
-| tail wake | 11.8 ns | 10.0 to 14.4 ns | 0.77 ns |
+| reference | 19.91 uA | 16.60 to 21.90 uA | 1.08 uA, 5.4 % |
+| tail_i against tail_q | 0 % | -0.94 to +0.97 % | 0.38 % |
+| vquad | 0.2521 V | 0.2504 to 0.2541 V | 1.0 mV |
+| vcm | 1.0934 V | 1.0906 to 1.0951 V | 1.0 mV |
+| start-up | 3.55 ns | 3.07 to 4.30 ns | 0.30 ns |
+| tail wake | 12.1 ns | 10.4 to 14.7 ns | 0.77 ns |
 
 Every sample keeps the reference inside 0.7 to 1.4 of its design value. The tail outputs
-of the two OTAs differ by 0.41 % sigma. The OTA gain follows its tail current, so this
-alone takes up to the whole 0.4 % of I against Q gain sigma that the EVM budget allows
+of the two OTAs differ by 0.38 % sigma (0.41 % in the run before the drain switches, whose
+extra devices change the draws). The OTA gain follows its tail current, so this alone
+takes nearly the whole 0.4 % of I against Q gain sigma that the EVM budget allows
 (finding F14). Four times the area of each tail output would halve it, at four times the
 capacitance on the pmos line of the tails.
 
@@ -138,34 +149,35 @@ capacitance on the pmos line of the tails.
 Plain ngspice with bench/bias.sp, the kit's corner libraries chosen one by one (run of
 22 December 2026).
 
-| Case | Reference (uA) | Tail (uA) | vquad (V) | vcm (V) | Power-down (uA) | Start-up (ns) | Tail wake (ns) |
-|---|---|---|---|---|---|---|---|
-| mos_ss, res_wcs, cap_wcs, -40 C, 1.08 V | 16.29 | 145.7 | 0.2268 | 0.8827 | 0.0001 | 5.08 | 12.33 |
-| mos_ff, res_bcs, cap_bcs, 125 C, 1.08 V | 23.33 | 216.2 | 0.2290 | 0.8846 | 0.454 | 9.43 | 11.32 |
-| mos_ss, res_bcs, cap_bcs, -40 C | 22.69 | 209.6 | 0.2519 | 0.9798 | 0.0002 | 4.23 | 6.00 |
-| mos_ss, res_bcs, cap_bcs, 125 C | 25.81 | 237.2 | 0.2525 | 0.9773 | 0.041 | 10.96 | 11.16 |
-| mos_ff, res_wcs, cap_wcs, -40 C | 17.21 | 168.2 | 0.2525 | 0.9883 | 0.0031 | 5.97 | 11.48 |
-| mos_ff, res_wcs, cap_wcs, 125 C | 19.11 | 186.6 | 0.2533 | 0.9873 | 0.476 | 9.36 | 9.29 |
+| Case | Reference (uA) | Tail (uA) | vquad (V) | vcm (V) | Power-down (uA) | Sinks off (uA) | Start-up (ns) | Tail wake (ns) |
+|---|---|---|---|---|---|---|---|---|
+| mos_ss, res_wcs, cap_wcs, -40 C, 1.08 V | 14.95 | 145.7 | 0.2268 | 0.9816 | 0.0001 | 0.0000 | 5.15 | 12.48 |
+| mos_ff, res_bcs, cap_bcs, 125 C, 1.08 V | 22.59 | 216.2 | 0.2290 | 0.9835 | 0.454 | 0.193 | 9.54 | 11.19 |
+| mos_ss, res_bcs, cap_bcs, -40 C | 21.54 | 209.6 | 0.2519 | 1.0900 | 0.0002 | 0.0000 | 4.25 | 7.99 |
+| mos_ss, res_bcs, cap_bcs, 125 C | 24.96 | 237.2 | 0.2525 | 1.0870 | 0.041 | 0.008 | 11.05 | 11.02 |
+| mos_ff, res_wcs, cap_wcs, -40 C | 16.76 | 168.2 | 0.2525 | 1.0990 | 0.0031 | 0.0002 | 6.03 | 11.49 |
+| mos_ff, res_wcs, cap_wcs, 125 C | 18.81 | 186.6 | 0.2533 | 1.0980 | 0.476 | 0.204 | 9.53 | 9.28 |
 
-The levels are fractions of vdd, so at 1.08 V they sit at 0.227 and 0.883 V. That is
-inside the headroom plan, which sets the switch overdrive and the OTA stack at 1.08 V,
-but vcm falls below the 0.9 V that the row holds at 1.2 V. At ss_m40 and 1.08 V the tail
-outputs lose headroom: 145.7 uA is 8.9 times the reference against 9.5 times at 1.2 V.
+The levels are fractions of vdd, so at 1.08 V they sit at 0.227 and 0.98 V, where the
+OTA's stack is set (doc/vga_ota.md). vcm reaches 1.099 V with fast transistors and high
+rppd, 1 mV under the 1.1 V that bias_cm_level holds at 1.2 V. At ss_m40 and 1.08 V the
+tail outputs lose headroom: 145.7 uA is 9.7 times the reference against 9.9 times at
+1.2 V.
 The reference stays inside 0.7 to 1.4 of its design value in every crossing.
 
 ## What is open
 
 Each of these is in signoff/pending with its figure.
 
-- Start-up misses 5 ns at the hot corners: 9.3 to 11.2 ns at tt_125, ff_125 and
-  ss_125. There the detector lets the pmos lines go near 0.7 V, where the loops still
+- Start-up misses 5 ns at the hot corners, 9.5 to 11.3 ns at tt_125, ff_125 and
+  ss_125, and just misses it at ff_m40 (5.19 ns). There the detector lets the pmos lines go near 0.7 V, where the loops still
   carry little current, and they climb the rest by themselves in 7 to 9 ns. Three
   versions were tried: a detector on the nmos side with a strong pull-down started in
   1.5 ns but overshot to twice the current and took 11 ns to come back; a detector on
   the pmos line powered by the kick seeded cleanly but kicked the loops by 4 to 12 %
   when the kick ended; a lower threshold oscillated, and a higher one left the loops
-  unstarted at five corners. The kept version meets 5 ns at the cold corners and tt_27.
-- Tail wake misses 10 ns at six corners (8.8 to 13.2 ns), with the boost. The boost ends
+  unstarted at five corners. The kept version meets 5 ns at tt_27, tt_m40 and ss_m40.
+- Tail wake misses 10 ns at six corners (8.9 to 13.3 ns), with the boost. The boost ends
   with the kick, and the rest of the settling is the tail line's own, fed from the pmos
   line of the tails; which of the two sets the time was not taken further.
 - The levels come from a divider of about 60 kohm. With the 2 kohm feeds and coupling
@@ -175,7 +187,8 @@ Each of these is in signoff/pending with its figure.
   there for the switches that will short their feeds and a stiff level during wake-up.
   A stiff divider switched on by the kick alone was tried and left vquad at 0.12 V when
   the kick ended, so it was taken out.
-- The power-down current at ff_125 is 0.476 uA against 0.5 uA, 5 % of margin.
-- The tail outputs differ by 0.41 % sigma between I and Q (F14), the whole I against Q
-  gain allowance of the EVM budget.
+- The power-down current at ff_125 is 0.476 uA against 0.5 uA, 5 % of margin, and the
+  sinks leak 0.204 uA more with vdd on their drains.
+- The tail outputs differ by 0.38 % sigma between I and Q (F14), nearly the whole I
+  against Q gain allowance of the EVM budget.
 - The cell is not drawn yet, so every bias row is also pending on its layout.

@@ -32,8 +32,8 @@ tail path holds two off devices, the tail and its switch.
 | cross6, cross7, cross8 | to the sources of the crossed pairs of units 6 to 8 (Metal3, top) |
 | vss | source bus and the p+ guard ring (Metal2 label on the bus) |
 
-The cell has no decoder, so large and small must be made by the level above it. That
-decoder is not built yet and is listed in signoff/pending.
+The cell has no decoder, so large and small are made by the level above it, the cell
+tail_decoder in vga_ota (doc/vga_ota.md).
 
 ## Devices
 
