@@ -55,9 +55,6 @@ xgsteerc gsc gsc 0 0 sg13_lv_nmos w=20u l=1.5u ng=4
 
 .control
 set num_threads=1
-set numdgt=9
-set wr_singlescale
-set wr_vecnames
 
 * operating point of the large state at vref
 op

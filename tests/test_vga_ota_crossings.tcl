@@ -35,14 +35,42 @@ proc vga_ota_crossing {mos res cap temp} {
     return [vga_ota::figures $folder]
 }
 
-# Hold the figures to the vga_ota rows
+# Limits of the vga_ota rows that every corner holds, read from the configuration
+proc vga_ota_limits {} {
+    global root
+    set handle [open [file join $root signoff modulator.toml]]
+    set text [read $handle]
+    close $handle
+    set limits {}
+    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+        if {![regexp -line {^name = "(vga_ota_[a-z_]+)"} $block -> name]
+                || [regexp -line {^(at|corners) = } $block]} {
+            continue
+        }
+        if {![regexp -line {^figure = "vga_ota\.([a-z_]+)"} $block -> figure]} {
+            error "vga_ota_limits: row $name has no vga_ota figure"
+        }
+        foreach bound {min max} {
+            set $bound {}
+            regexp -line "^$bound = (\\S+)" $block -> $bound
+        }
+        lappend limits $name $figure $min $max
+    }
+    if {[llength $limits] != 20} {
+        error "vga_ota_limits: expected five vga_ota rows, read [expr {[llength $limits] / 4}]"
+    }
+    return $limits
+}
+
+# Hold the figures to those rows
 proc vga_ota_rows {figures} {
     set failures {}
-    if {[dict get $figures step_max_pct] > 1.1} { lappend failures "step [dict get $figures step_max_pct] %" }
-    if {[dict get $figures spare_steps] < 1} { lappend failures "spare [dict get $figures spare_steps]" }
-    if {[dict get $figures branch_min_pct] < 30} { lappend failures "branch [dict get $figures branch_min_pct] %" }
-    if {abs([dict get $figures phase_deg]) > 1.2} { lappend failures "phase [dict get $figures phase_deg] deg" }
-    if {[dict get $figures stack_margin_v] < 0.05} { lappend failures "margin [dict get $figures stack_margin_v] V" }
+    foreach {name figure min max} [vga_ota_limits] {
+        set value [dict get $figures $figure]
+        if {($min ne "" && $value < $min) || ($max ne "" && $value > $max)} {
+            lappend failures "$name: $figure $value"
+        }
+    }
     if {[llength $failures]} {
         error [join $failures ", "]
     }
