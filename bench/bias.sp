@@ -1,12 +1,14 @@
 Bias reference: reference current, outputs, levels, start-up and power-down
 
 xdut vdd 0 en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift_in
-+ shift_qp shift_qn vcm vquad kick bias_reference
++ shift_qp shift_qn cm_tap quad_tap wake wakeb bias_reference
 
-* supply through an ammeter, enable at 2 ns in the transient
+* supply through an ammeter; in the transient en rises at 2 ns, is low for 5 ns
+* at 60 ns and for 20 ns at 110 ns
 vsupply supply 0 {vdd}
 vcell supply vdd 0
-ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd})
+ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 60n {vdd} 60.1n 0 65n 0 65.1n {vdd}
++ 110n {vdd} 110.1n 0 130n 0 130.1n {vdd})
 
 * each tail output into an OTA's tail mirror, its pair sources at 0.25 V and
 * its trim lines at an even split
@@ -37,29 +39,6 @@ vshin shift_in 0 0.6
 vshqp shift_qp 0 0.6
 vshqn shift_qn 0 0.6
 
-* level loads: 2 kohm feeds into the coupling capacitors, four at the inputs
-* and six at the quad channels
-rc1 vcm c1 2k
-cc1 c1 0 1p
-rc2 vcm c2 2k
-cc2 c2 0 1p
-rc3 vcm c3 2k
-cc3 c3 0 1p
-rc4 vcm c4 2k
-cc4 c4 0 1p
-rq1 vquad q1 2k
-cq1 q1 0 2p
-rq2 vquad q2 2k
-cq2 q2 0 2p
-rq3 vquad q3 2k
-cq3 q3 0 2p
-rq4 vquad q4 2k
-cq4 q4 0 2p
-rq5 vquad q5 2k
-cq5 q5 0 2p
-rq6 vquad q6 2k
-cq6 q6 0 2p
-
 .control
 set num_threads=1
 
@@ -73,10 +52,10 @@ let steer_ua = -(i(vsteeri) + i(vsteerq)) / 2 * 1e6
 let tia_ua = -i(vtia) * 1e6
 let shift_ua = -(i(vship) + i(vshin) + i(vshqp) + i(vshqn)) / 4 * 1e6
 let unit_ua = -i(vp1) * 1e6
-let vcm_v = v(vcm)
-let vquad_v = v(vquad)
+let cm_tap_v = v(cm_tap)
+let quad_tap_v = v(quad_tap)
 let idd_ua = i(vcell) * 1e6
-print ref_ua tail_i_ua tail_q_ua tail_iq_pct steer_ua tia_ua shift_ua unit_ua vcm_v vquad_v idd_ua
+print ref_ua tail_i_ua tail_q_ua tail_iq_pct steer_ua tia_ua shift_ua unit_ua cm_tap_v quad_tap_v idd_ua
 
 * power-down: the cell's own supply current, and the sinks' leakage with vdd on
 * their drains, as a pull-up or a floating load leaves them in the block
@@ -95,22 +74,46 @@ foreach sink vsteeri vsteerq vtia vbufi vbufq vship vshin vshqp vshqn
   alter $sink dc = 0.6
 end
 
-* wake-up from en rising at 2 ns
-tran 20p 60n
+* wake-up from en rising at 2 ns, and the restarts at 65 and 130 ns
+tran 20p 190n
 let iref = -(i(vbufi) + i(vbufq)) / 2
 let iunit = -i(vp1)
-let fref = iref[length(iref) - 1]
-let funit = iunit[length(iunit) - 1]
+meas tran fref find iref at=59n
+meas tran funit find iunit at=59n
 let eref = abs(iref / fref - 1)
 let eunit = abs(iunit / funit - 1)
-meas tran kick_end when v(kick) = 0.6 fall = 1
-meas tran t_start when eref = 0.1 fall = last
-meas tran t_settle when eref = 0.01 fall = last
-meas tran t_unit when eunit = 0.01 fall = last
+meas tran kick_end when v(xdut.kick) = 0.6 fall = 1
+meas tran wake_end when v(wake) = 0.6 fall = 1
+meas tran t_start when eref = 0.1 fall = last from = 2n to = 59n
+meas tran t_settle when eref = 0.01 fall = last from = 2n to = 59n
+meas tran t_unit when eunit = 0.01 fall = last from = 2n to = 59n
 let kick_ns = (kick_end - 2n) * 1e9
+let window_ns = (wake_end - 2n) * 1e9
 let start_ns = (t_start - 2n) * 1e9
 let settle_ns = (t_settle - 2n) * 1e9
 let tail_wake_ns = (t_unit - t_start) * 1e9
-print kick_ns start_ns settle_ns tail_wake_ns
+print kick_ns window_ns start_ns settle_ns tail_wake_ns
+
+* each restart: a reference that is not back within 10 % at the end of its
+* segment counts as the whole segment, so the row fails instead of losing a figure
+meas tran end_short find iref at=109n
+meas tran end_long find iref at=189n
+let short_ns = 44
+let long_ns = 59
+if abs(end_short / fref - 1) < 0.1
+  meas tran t_short when eref = 0.1 fall = last from = 65n to = 109n
+  let short_ns = (t_short - 65n) * 1e9
+end
+if abs(end_long / fref - 1) < 0.1
+  meas tran t_long when eref = 0.1 fall = last from = 130n to = 189n
+  let long_ns = (t_long - 130n) * 1e9
+end
+let restart_short_ns = short_ns
+let restart_long_ns = long_ns
+let restart_delay_ns = short_ns - start_ns
+if long_ns > short_ns
+  let restart_delay_ns = long_ns - start_ns
+end
+print restart_short_ns restart_long_ns restart_delay_ns
 .endc
 .end

@@ -259,9 +259,10 @@ the cell or bench that will cover it, and signoff/pending lists it.
        the wake-up budget. A stiff divider switched on by the kick alone left vquad at
        0.12 V when the kick ended.
      - serious
-     - Open. The block needs a stiff level and shorted feeds while the kick is high;
-       the cell exports the kick for that.
-     - wakeup bench (not built)
+     - Each level has its own driver (level_driver_cm, level_driver_quad), and the feeds
+       are shorted during a wake window of its own (W1, W3). Both levels now come within
+       1 % in 17 to 25 ns at five corners; see F20 for the two hot ones.
+     - level_settle and level_settle_low_supply at every corner in signoff run
    * - F12
      - A constant-gm loop alone rose 61 % from tt_27 to ff_125 in this cell (plain
        ngspice, its resistor voltage over its resistor), above the 40 % of the plan.
@@ -321,3 +322,87 @@ the cell or bench that will cover it, and signoff/pending lists it.
        sinks of nine units cut their share to 0.07 % but slowed the bias start-up at
        tt_27 from 3.6 to 6.5 ns, so they were not kept.
      - evm_8psk_mismatch and evm_16qam_mismatch (not built)
+   * - W1
+     - A follower of the buffer's kind, compensated for 0.1 pF, cannot drive the 4.4 pF
+       of vcm or the 12 pF of vquad with the feeds shorted and stay stable.
+     - serious
+     - A driver per level, each a flipped voltage follower whose output devices are sized
+       for the load, with a stiff copy of the reference's divider joined to its output
+       while the window is open (doc/level_driver.md).
+     - level_settle, level_offset and bias_cm_level, bias_quad_level at every corner
+   * - W2
+     - The kick's delay node only discharged through its 30 kohm, so en low for 5 ns at
+       tt_27 gave no second kick and the reference stayed off. The cell as built shows it
+       with the reset removed: the restart after 5 ns never came at tt_27 and ss_m40
+       (bench/bias.sp, plain ngspice).
+     - serious
+     - An nmos empties the kick's delay as soon as en falls, and another the window's.
+       The bias bench restarts after 5 and 20 ns of power-down, and every restart is at
+       most 0.21 ns slower than the cold start.
+     - bias_restart at every corner; the bias_restart fault (the reset removed) is caught
+       on it in signoff's faults
+   * - W3
+     - The kick was too short to end any shorting at the hot corners.
+     - serious
+     - A wake window from a delay of its own, twice the kick's, reset when en falls:
+       16.0 to 24.2 ns with the drivers' switches on it.
+     - level_window_short and level_window_long at every corner
+   * - W4
+     - The charge table had the OTA side moving the wrong way.
+     - serious
+     - The driver's charge while the window is open is measured and compared per node:
+       4.81 pC net for vcm against 4.80 pC, and 4.18 pC net for vquad against 4.17 pC
+       at tt_27.
+     - doc/level_driver.md, comparison at tt_27
+   * - W5
+     - nmos feed switches for vcm have 0.11 V of gate drive.
+     - serious
+     - pmos feed switches for vcm and nmos for vquad, in the levels bench until the core
+       has its own.
+     - level_settle at every corner
+   * - W6
+     - A level driver's output pmos was one wide off device in power-down.
+     - serious
+     - Every supply of a driver is cut by a series pmos, two in series in
+       level_driver_cm whose source device is on in power-down. The window copies still
+       leak (F21).
+     - level_power_down at every corner
+   * - F18
+     - A replica diode standing on the quad tap put 10 to 14 mV between vquad and the tap
+       (plain ngspice, mos_tt, 27 C): the diode works at its gate-source voltage and the
+       flipped follower's input device at 0.24 V, and the matched sink that takes the
+       diode's current back from the 10 kohm tap was 6 % short.
+     - serious
+     - The quad driver's gate line comes from an error amplifier against a half-size
+       replica of the whole output stage, so the tap carries no current. The input driver
+       keeps the diode, with its source device sized so that the fold sits near the gate
+       line and a low-density source for the returned current. The worst offset is
+       5.1 mV (ss_m40).
+     - level_offset at every corner
+   * - F19
+     - A driver whose bias is raised while the window is open, as the plan had it, moved
+       its level when the window closed: tenfold bias moved the gate line by the input
+       device's change of gate-source voltage, and the output followed by 10 to 30 mV;
+       a raised standing current alone left a step that the fold could only follow at
+       7 uA (plain ngspice, mos_tt, 27 C).
+     - serious
+     - The bias is not raised. While the window is open the output is joined to a copy of
+       the divider at a fifteenth or thirtieth of its resistance, which sits at the same
+       fraction of vdd, and the join opens before the copy's bottom is cut.
+     - level_settle and level_restart at every corner
+   * - F20
+     - At tt_125 and ss_125 the reference starts 10 to 12 ns after en (F10), the OTA
+       drains are still falling when the window closes, and vquad comes within 1 % only
+       26.6 and 31.7 ns after en (signoff run, schematic); ss_m40 at 1.08 V takes
+       30.8 ns.
+     - serious
+     - Open. A vquad follower of twice the width (110 uA) gained about 1 ns at the hot
+       corners; a faster reference start (F10) is the fix.
+     - level_settle and level_settle_low_supply, listed in signoff/pending
+   * - F21
+     - The window copies need switches 15 and 30 times as wide as the divider's, and in
+       power-down their top switches leak into the copies: both drivers draw 1.02 uA at
+       ff_125 against 0.2 uA (signoff run, schematic).
+     - serious
+     - Open. Stacking the copies' bottom switches too did not lower the total.
+     - level_power_down, listed in signoff/pending

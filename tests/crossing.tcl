@@ -1,0 +1,82 @@
+# Crossings of passives against transistors
+
+# signoff's corners tie rppd and cap_cmim to the transistor corner, so the crossings
+# of the plan are run here in plain ngspice and held to the bench's own rows
+
+# Run one bench on the schematics with one choice of each corner library, and
+# return its run folder
+proc crossing_run {bench cells mos res cap temp} {
+    global root
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set models [file join $pdk ihp-sg13g2 libs.tech ngspice models]
+    set folder [file join $root build crossings ${bench}_${mos}_${res}_$temp]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+
+    set deck [open [file join $folder deck.sp] w]
+    puts $deck "Crossing of $bench: mos_$mos, res_$res, cap_$cap, $temp C"
+    puts $deck ".lib [file join $models cornerMOSlv.lib] mos_$mos"
+    puts $deck ".lib [file join $models cornerRES.lib] res_$res"
+    puts $deck ".lib [file join $models cornerCAP.lib] cap_$cap"
+    puts $deck ".temp $temp\n.param vdd=1.2"
+    foreach cell $cells {
+        set handle [open [file join $root netlist $cell.spice]]
+        puts $deck [read $handle]
+        close $handle
+    }
+    set handle [open [file join $root bench $bench.sp]]
+    puts $deck [join [lrange [split [read $handle] \n] 1 end] \n]
+    close $handle
+    close $deck
+
+    set ::env(PDK) ihp-sg13g2
+    exec sh -c "cd [list $folder] && ngspice -b deck.sp > run.log 2>&1"
+    return $folder
+}
+
+# Read the limits of a bench's rows that every corner holds from the configuration,
+# as name, figure, min and max, and check that the count is the one expected
+proc crossing_limits {bench count} {
+    global root
+    set handle [open [file join $root signoff modulator.toml]]
+    set text [read $handle]
+    close $handle
+    set limits {}
+    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+        if {![regexp -line "^figure = \"$bench\\.(\[a-z_\]+)\"" $block -> figure]
+                || [regexp -line {^(at|corners|samples) = } $block]} {
+            continue
+        }
+        if {![regexp -line {^name = "([a-z_]+)"} $block -> name]} {
+            error "crossing_limits: a $bench row has no name"
+        }
+        foreach bound {min max} {
+            set $bound {}
+            regexp -line "^$bound = (\\S+)" $block -> $bound
+        }
+        lappend limits $name $figure $min $max
+    }
+    if {[llength $limits] != 4 * $count} {
+        error "crossing_limits: expected $count $bench rows, read [expr {[llength $limits] / 4}]"
+    }
+    return $limits
+}
+
+# Hold a dict of figures to those rows
+proc crossing_rows {figures limits} {
+    set failures {}
+    foreach {name figure min max} $limits {
+        if {![dict exists $figures $figure]} {
+            lappend failures "$name: no $figure"
+            continue
+        }
+        set value [dict get $figures $figure]
+        if {($min ne "" && $value < $min) || ($max ne "" && $value > $max)} {
+            lappend failures "$name: $figure $value"
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures ", "]
+    }
+}

@@ -54,6 +54,10 @@ bench, bench/bias.sp, loads each tail output with an extracted ota_tails
 (doc/bias_reference.md). The variable-gain OTA follows (doc/vga_ota.md). Its bench runs
 the whole OTA on schematics, ota_array and ota_tails included, with the bias reference,
 and bench/vga_ota.tcl turns the sixteen trim levels into its figures.
+The two level drivers, level_driver_cm and level_driver_quad, bring vcm and vquad up
+within the bias reference's wake window (doc/level_driver.md). Their bench,
+bench/levels.sp, loads them with two real OTAs and TIA stand-ins, powers the block down
+twice, and bench/levels.tcl measures the settling of each enable.
 
 To see every figure of one testbench at one corner while you work, run for example
 
@@ -116,6 +120,13 @@ and requires each to lie inside a closed ring, p+ for an nmos gate and n+ in an 
 for a pmos gate, with Metal1 closed all round and a contact within 1 um of every point
 of the ring. check/rings.txt lists the rings and gates that each cell must have, and any
 other count fails. You add a line there for each new cell.
+
+## Crossings in make check
+
+signoff's corners tie rppd and cap_cmim to the transistor corner, so `make check` runs
+the vga_ota and levels benches in plain ngspice at the four crossings of passives against
+transistors (tests/crossing.tcl) and holds them to the benches' own rows. A crossing that
+misses is a listed miss in signoff/pending.
 
 ## Studies
 

@@ -1,7 +1,8 @@
 # Bias reference
 
-The cell `bias_reference` feeds every tail, mirror and level of the block from one
-reference current, and starts it from a kick when `en` rises. It is proved on its
+The cell `bias_reference` feeds every tail, mirror and level tap of the block from one
+reference current, starts it from a kick when `en` rises, and gives the block a wake
+window for its level drivers and feed switches. It is proved on its
 schematic, netlist/bias_reference.spice, and listed in signoff/modulator.toml with
 `layout = ""` until it is drawn. Its bench is bench/bias.sp.
 
@@ -37,7 +38,25 @@ does two things:
   an ota_tails tail, both switched at their sources, so the tail line charges at twice
   the current and settles at the same voltage (review finding F6).
 
-In power-down every pmos line is pulled to vdd and every nmos line and both levels to
+Both the kick and the wake window come from an rppd and cap_cmim delay gated with
+the buffered en, and an nmos on each delay node empties it as soon as en falls. Without
+it the kick's delay only discharged through its 30 kohm (about 11.5 ns), so a power-down
+of 5 ns left it charged, no kick came and the reference stayed off (review finding W2;
+the cell as built shows the same with that nmos removed, and the fault bias_restart
+plants exactly that). The bench now powers the cell down for 5 ns and for 20 ns after it
+has settled, and every restart starts no later than the cold start.
+
+The wake window is high from `en` rising until a delay of about twice the kick's crosses
+the inverter threshold. Its complement `wakeb` is the NAND's own output, so that it leads
+`wake` when the window closes; the level drivers buffer it on their own switched supplies
+(doc/level_driver.md), which keeps the gates here small. Loaded by both drivers, the
+window closes 16.0 to 24.2 ns after `en` at the seven corners.
+
+The levels come from one rppd divider, 0.91 and 5/24 of vdd, now exported as the taps
+`cm_tap` and `quad_tap` for the two level drivers. Its top switch is two pmos of 4 um in
+series, so that the drivers' copies of the divider can scale it exactly.
+
+In power-down every pmos line is pulled to vdd and every nmos line and both taps to
 vss. Each nmos whose drain then sits at vdd (M2, M6, the master diode and the tail
 feeder) has an off switch in series. Without them, the tail feeder alone leaked 0.79 uA
 at ff_125. The master's and the feeder's switches both drop 3.0 mV at tt_27, so the ratio
@@ -60,9 +79,9 @@ extracted ota_tails.
 | tia | sunk from the TIA's pmos load diode | 50 uA | 50.8 uA | 44.7 to 60.6 uA |
 | buf_i, buf_q | sunk, the bias of each class-AB buffer; their mean is the reference figure | 20 uA | 19.9 uA | 17.3 to 24.0 uA |
 | shift_ip, shift_in, shift_qp, shift_qn | sunk through each active-inductor load's Rg | 20 uA | 19.9 uA | 17.3 to 24.0 uA |
-| vcm | input common-mode level | 1.09 V | 1.093 V | 1.091 to 1.096 V |
-| vquad | quad channel level | 0.25 V | 0.252 V | 0.2516 to 0.2540 V |
-| kick | the start-up pulse, for the coupling networks of the block | 10 ns | 10.4 ns | 8.4 to 12.7 ns |
+| cm_tap | divider tap of the input common-mode level, for level_driver_cm | 1.09 V | 1.093 V | 1.091 to 1.096 V |
+| quad_tap | divider tap of the quad channel level, for level_driver_quad | 0.25 V | 0.252 V | 0.2516 to 0.2540 V |
+| wake, wakeb | the wake window and its complement | 20 ns | 19.7 ns | 16.0 to 24.2 ns |
 
 The steering replica runs at 200 uA into 1:1 diodes the size of a tail (review finding
 F4), not at the 50 uA that the issue for this cell names. The cell draws 747 uA from its
@@ -180,13 +199,9 @@ Each of these is in signoff/pending with its figure.
 - Tail wake misses 10 ns at six corners (8.9 to 13.3 ns), with the boost. The boost ends
   with the kick, and the rest of the settling is the tail line's own, fed from the pmos
   line of the tails; which of the two sets the time was not taken further.
-- The levels come from a divider of about 60 kohm. With the 2 kohm feeds and coupling
-  capacitors of the plan on them (bench/bias.sp run to 600 ns in plain ngspice, mos_tt,
-  27 C), vcm is within 1 % 291 ns after `en` and vquad 521 ns after, against the 15 ns
-  of the Wake-up budget. The coupling networks are the block's, and the `kick` output is
-  there for the switches that will short their feeds and a stiff level during wake-up.
-  A stiff divider switched on by the kick alone was tried and left vquad at 0.12 V when
-  the kick ended, so it was taken out.
+- The levels used to come straight from the divider of about 60 kohm, and with the
+  plan's feeds and coupling capacitors on them vcm took 291 ns and vquad 521 ns to come
+  within 1 % (finding F11). They now come from the level drivers, doc/level_driver.md.
 - The power-down current at ff_125 is 0.476 uA against 0.5 uA, 5 % of margin, and the
   sinks leak 0.204 uA more with vdd on their drains.
 - The tail outputs differ by 0.38 % sigma between I and Q (F14), nearly the whole I
