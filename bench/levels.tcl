@@ -18,26 +18,10 @@ proc levels::lines {path} {
     return [split $text \n]
 }
 
-# Read the operating point: name and value per line, each name exactly once
+# Read the operating point
 proc levels::operating_point {path} {
     variable operating
-    set figures [dict create]
-    foreach line [lines $path] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![phasor::number [lindex $fields 1]]} {
-            error "levels: $path: cannot read '$line'"
-        }
-        lassign $fields name value
-        if {$name ni $operating || [dict exists $figures $name]} {
-            error "levels: $path: unexpected or repeated '$name'"
-        }
-        dict set figures $name $value
-    }
-    foreach name $operating {
-        if {![dict exists $figures $name]} {
-            error "levels: $path: no $name"
-        }
-    }
+    set figures [phasor::named levels $path $operating]
     if {[dict get $figures vdd_v] <= 0.0} {
         error "levels: $path: vdd_v [dict get $figures vdd_v] is not positive"
     }

@@ -53,3 +53,32 @@ proc phasor::angle_between {a b} {
     while {$difference <= -180.0} { set difference [expr {$difference + 360.0}] }
     return $difference
 }
+
+# Read a file of name and value lines, each of the given names exactly once and no
+# other; errors start with the caller's name
+proc phasor::named {who path names} {
+    if {![file readable $path]} {
+        error "$who: cannot read $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [::read $handle]] \n]
+    close $handle
+    set figures [dict create]
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![number [lindex $fields 1]]} {
+            error "$who: $path: cannot read '$line'"
+        }
+        lassign $fields name value
+        if {$name ni $names || [dict exists $figures $name]} {
+            error "$who: $path: unexpected or repeated '$name'"
+        }
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "$who: $path: no $name"
+        }
+    }
+    return $figures
+}

@@ -34,28 +34,7 @@ proc vga_ota::numbers {path fields} {
 # Operating-point figures: name and value per line, each name exactly once
 proc vga_ota::operating_point {path} {
     variable operating
-    if {![file readable $path]} {
-        error "vga_ota: cannot read $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set figures [dict create]
-    foreach line $lines {
-        if {[llength $line] != 2 || ![phasor::number [lindex $line 1]]} {
-            error "vga_ota: $path: cannot read '$line'"
-        }
-        lassign $line name value
-        if {$name ni $operating || [dict exists $figures $name]} {
-            error "vga_ota: $path: unexpected or repeated '$name'"
-        }
-        dict set figures $name $value
-    }
-    foreach name $operating {
-        if {![dict exists $figures $name]} {
-            error "vga_ota: $path: no $name"
-        }
-    }
+    set figures [phasor::named vga_ota $path $operating]
     set least [dict get $figures load_margin_v]
     foreach name {pair_margin_v tail_margin_v} {
         set least [expr {min($least, [dict get $figures $name])}]
