@@ -345,13 +345,13 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - The kick was too short to end any shorting at the hot corners.
      - serious
      - A wake window from a delay of its own, twice the kick's, reset when en falls:
-       16.0 to 24.2 ns with the drivers' switches on it.
+       16.2 to 24.9 ns with the drivers' switches on it.
      - level_window_short and level_window_long at every corner
    * - W4
      - The charge table had the OTA side moving the wrong way.
      - serious
      - The driver's charge while the window is open is measured and compared per node:
-       4.81 pC net for vcm against 4.80 pC, and 4.18 pC net for vquad against 4.17 pC
+       4.82 pC net for vcm against 4.80 pC, and 4.19 pC net for vquad against 4.17 pC
        at tt_27.
      - doc/level_driver.md, comparison at tt_27
    * - W5
@@ -393,11 +393,12 @@ the cell or bench that will cover it, and signoff/pending lists it.
    * - F20
      - At tt_125 and ss_125 the reference starts 10 to 12 ns after en (F10), the OTA
        drains are still falling when the window closes, and vquad comes within 1 % only
-       26.6 and 31.7 ns after en (signoff run, schematic); ss_m40 at 1.08 V takes
-       30.8 ns.
+       26.7 and 31.9 ns after en (signoff run, schematic); ss_m40 at 1.08 V takes
+       29.2 ns.
      - serious
-     - Open. A vquad follower of twice the width (110 uA) gained about 1 ns at the hot
-       corners; a faster reference start (F10) is the fix.
+     - Open. A vquad follower of twice the width (110 uA instead of 59 uA) gained 1 to
+       3 ns at those corners (plain ngspice) and was not kept; a faster reference start
+       (F10) is the fix.
      - level_settle and level_settle_low_supply, listed in signoff/pending
    * - F21
      - The window copies need switches 15 and 30 times as wide as the divider's, and in

@@ -50,7 +50,7 @@ The wake window is high from `en` rising until a delay of about twice the kick's
 the inverter threshold. Its complement `wakeb` is the NAND's own output, so that it leads
 `wake` when the window closes; the level drivers buffer it on their own switched supplies
 (doc/level_driver.md), which keeps the gates here small. Loaded by both drivers, the
-window closes 16.0 to 24.2 ns after `en` at the seven corners.
+window closes 16.2 to 24.9 ns after `en` at the seven corners.
 
 The levels come from one rppd divider, 0.91 and 5/24 of vdd, now exported as the taps
 `cm_tap` and `quad_tap` for the two level drivers. Its top switch is two pmos of 4 um in
@@ -81,7 +81,7 @@ extracted ota_tails.
 | shift_ip, shift_in, shift_qp, shift_qn | sunk through each active-inductor load's Rg | 20 uA | 19.9 uA | 17.3 to 24.0 uA |
 | cm_tap | divider tap of the input common-mode level, for level_driver_cm | 1.09 V | 1.093 V | 1.091 to 1.096 V |
 | quad_tap | divider tap of the quad channel level, for level_driver_quad | 0.25 V | 0.252 V | 0.2516 to 0.2540 V |
-| wake, wakeb | the wake window and its complement | 20 ns | 19.7 ns | 16.0 to 24.2 ns |
+| wake, wakeb | the wake window and its complement, loaded by both drivers | 20 ns | 20.1 ns | 16.2 to 24.9 ns |
 
 The steering replica runs at 200 uA into 1:1 diodes the size of a tail (review finding
 F4), not at the 50 uA that the issue for this cell names. The cell draws 747 uA from its
@@ -93,21 +93,27 @@ the 12 mA row, so the typical target of 7.9 mA in the plan has room for it.
 
 ## Corner table
 
-From the same run. The reference current is the mean of the two buffer sinks.
+From `signoff run signoff/modulator.toml` on the schematic (the CI run of 23 December
+2026 on a clean clone of commit a526c8e, after the reset of both delays, the wake window
+and the stacked divider switch). The reference current is the mean of the two buffer
+sinks. The taps did not move from the table of the run before; the levels themselves
+are now in doc/level_driver.md.
 
-| Corner | Reference (uA) | Start-up (ns) | Within 1 % (ns) | Tail wake (ns) | Power-down (uA) | Sinks off (uA) | vquad (V) | vcm (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt_27 | 19.91 | 3.55 | 4.62 | 11.97 | 0.0029 | 0.0010 | 0.2521 | 1.0934 |
-| tt_m40 | 18.99 | 4.84 | 9.24 | 10.69 | 0.0008 | 0.0000 | 0.2521 | 1.0945 |
-| tt_125 | 21.58 | 9.88 | 15.51 | 11.27 | 0.1336 | 0.0546 | 0.2527 | 1.0926 |
-| ff_m40 | 21.06 | 5.19 | 9.13 | 8.89 | 0.0031 | 0.0002 | 0.2531 | 1.0961 |
-| ff_125 | 24.03 | 9.50 | 14.77 | 11.25 | 0.4756 | 0.2043 | 0.2540 | 1.0947 |
-| ss_m40 | 17.25 | 3.72 | 7.90 | 13.34 | 0.0002 | 0.0000 | 0.2516 | 1.0938 |
-| ss_125 | 19.62 | 11.31 | 17.44 | 11.55 | 0.0412 | 0.0078 | 0.2521 | 1.0914 |
-| row | 14 to 28 | at most 5 | | at most 10 | at most 0.5 | at most 0.3 | 0.225 to 0.275 | 0.9 to 1.1 |
+| Corner | Reference (uA) | Start-up (ns) | Within 1 % (ns) | Tail wake (ns) | Restart after 5 and 20 ns (ns) | Kick (ns) | Window, unloaded (ns) | Power-down (uA) | Sinks off (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 19.91 | 3.69 | 4.87 | 12.19 | 3.42, 3.49 | 10.7 | 18.9 | 0.0032 | 0.0010 |
+| tt_m40 | 18.99 | 4.85 | 8.94 | 10.95 | 5.06, 5.02 | 10.7 | 18.8 | 0.0010 | 0.0000 |
+| tt_125 | 21.58 | 10.18 | 16.10 | 11.18 | 9.98, 10.10 | 11.0 | 19.4 | 0.1372 | 0.0546 |
+| ff_m40 | 21.06 | 5.22 | 8.89 | 9.03 | 5.30, 5.29 | 8.7 | 15.2 | 0.0038 | 0.0002 |
+| ff_125 | 24.03 | 9.90 | 15.35 | 11.24 | 9.85, 9.90 | 9.0 | 15.8 | 0.4905 | 0.2043 |
+| ss_m40 | 17.25 | 3.87 | 7.22 | 13.55 | 3.51, 3.55 | 12.8 | 22.7 | 0.0003 | 0.0000 |
+| ss_125 | 19.62 | 11.62 | 18.18 | 11.41 | 11.18, 11.33 | 13.2 | 23.3 | 0.0420 | 0.0078 |
+| row | 14 to 28 | at most 5 | | at most 10 | at most 1 later than start-up | | | at most 0.5 | at most 0.3 |
 
 Start-up is the time from `en` rising until the reference stays within 10 % of its final
-value. Sinks off is the leakage of all nine sinks with en low and vdd on their drains,
+value, and each restart is the same time from `en` rising again after 5 ns or 20 ns of
+power-down (row bias_restart, at most 0.21 ns later than the cold start, at tt_m40).
+The window here is unloaded; with both drivers on it it is 0.4 to 2.2 ns longer. Sinks off is the leakage of all nine sinks with en low and vdd on their drains,
 the row bias_sink_leakage. Tail wake is the time from that moment until a tail unit of the extracted
 ota_tails stays within 1 % of its final current.
 
@@ -202,8 +208,9 @@ Each of these is in signoff/pending with its figure.
 - The levels used to come straight from the divider of about 60 kohm, and with the
   plan's feeds and coupling capacitors on them vcm took 291 ns and vquad 521 ns to come
   within 1 % (finding F11). They now come from the level drivers, doc/level_driver.md.
-- The power-down current at ff_125 is 0.476 uA against 0.5 uA, 5 % of margin, and the
-  sinks leak 0.204 uA more with vdd on their drains.
+- The power-down current at ff_125 is 0.490 uA against 0.5 uA, 2 % of margin (0.476 uA
+  before the window's gates were added), and the sinks leak 0.204 uA more with vdd on
+  their drains.
 - The tail outputs differ by 0.38 % sigma between I and Q (F14), nearly the whole I
   against Q gain allowance of the EVM budget.
 - The cell is not drawn yet, so every bias row is also pending on its layout.

@@ -41,7 +41,7 @@ and the output matches the replica's operating point exactly. A 0.2 pF capacitor
 tap keeps the amplifier's pair from kicking the 10 kohm tap when the window closes.
 
 `level_driver_cm` uses a pmos flipped voltage follower (input device 4/0.5 um, source
-device 2/0.13 um) with a 7 uA standing sink at its output. Its gate line is a pmos replica
+device 2/0.13 um) with a 14 uA standing sink at its output. Its gate line is a pmos replica
 diode standing under the tap at half the input device's current, and a low-density pmos
 source puts the same current back into the tap. The source device is sized so that the
 fold sits near the gate line, so the input device works at the replica's drain voltage.
@@ -100,21 +100,23 @@ supply current with en low.
 
 ## Corner table
 
-From `signoff run signoff/modulator.toml` on the schematics (run of 23 December 2026, the
-committed netlists).
+From `signoff run signoff/modulator.toml` on the schematics (the CI run of 23 December
+2026 on a clean clone of commit a526c8e).
 
 | Corner | Settle (ns) | Cold, short, long restart (ns) | Window (ns) | Offset (mV) | vcm (V) | vquad (V) | Power-down (uA) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 21.0 | 21.0, 20.6, 20.7 | 19.7 | 1.39 | 1.0905 | 0.2504 | 0.004 |
-| tt_m40 | 20.4 | 20.4, 20.3, 20.3 | 19.6 | 2.18 | 1.0937 | 0.2494 | 0.0003 |
-| tt_125 | 26.6 | 26.6, 22.2, 25.5 | 20.2 | 2.01 | 1.0871 | 0.2534 | 0.25 |
-| ff_m40 | 17.4 | 17.3, 17.3, 17.4 | 16.0 | 0.57 | 1.0906 | 0.2524 | 0.002 |
-| ff_125 | 22.8 | 22.8, 21.5, 22.1 | 16.6 | 4.38 | 1.0857 | 0.2566 | 1.02 |
-| ss_m40 | 24.6 | 24.6, 24.4, 24.4 | 23.4 | 5.07 | 1.0976 | 0.2469 | 0.0001 |
-| ss_125 | 31.7 | 31.7, 26.2, 26.9 | 24.2 | 2.74 | 1.0897 | 0.2506 | 0.07 |
-| ss_m40, 1.08 V | 30.8 | | 24.9 | 6.37 | | | |
-| ff_125, 1.08 V | 23.8 | | 17.1 | 2.58 | | | |
+| tt_27 | 21.2 | 21.2, 20.7, 20.9 | 20.1 | 1.39 | 1.0905 | 0.2504 | 0.004 |
+| tt_m40 | 20.6 | 20.6, 20.5, 20.5 | 20.0 | 2.18 | 1.0937 | 0.2493 | 0.0003 |
+| tt_125 | 26.7 | 26.7, 22.3, 25.3 | 20.7 | 2.01 | 1.0871 | 0.2534 | 0.25 |
+| ff_m40 | 17.4 | 17.4, 17.3, 17.4 | 16.2 | 0.57 | 1.0906 | 0.2524 | 0.002 |
+| ff_125 | 22.8 | 22.8, 21.5, 22.1 | 16.9 | 4.38 | 1.0857 | 0.2566 | 1.02 |
+| ss_m40 | 25.0 | 25.0, 25.0, 24.9 | 24.2 | 5.07 | 1.0976 | 0.2469 | 0.0001 |
+| ss_125 | 31.9 | 31.9, 26.5, 27.1 | 24.9 | 2.74 | 1.0897 | 0.2506 | 0.07 |
+| ss_m40, 1.08 V | 29.2 | 29.2, 26.8, 26.8 | 26.3 | | | | |
+| ff_125, 1.08 V | 23.9 | 23.9, 22.7, 23.3 | 17.4 | | | | |
 | row | at most 25 | restart at most 1 later | 15 to 30 | at most 10 | 0.9 to 1.1 | 0.225 to 0.275 | at most 0.2 |
+
+ss_m40 meets 25 ns by 0.02 ns (24.98 ns), so it has no margin.
 
 vcm settles within about 0.2 ns of the window's end at every corner; the copy holds it
 within 1 % from about 10 ns, and the spike when the feed switches open lasts about 0.5 ns.
@@ -124,7 +126,7 @@ so at tt_125 and ss_125, where the bias reference starts only 10 to 12 ns after 
 takes the last of their charge alone. Every restart is faster than the cold start.
 
 The two drivers draw 56 uA (vcm) and 172 uA (vquad) at tt_27, and 64 and 209 uA at
-ff_125 (plain ngspice, both drivers on the bias reference). The plan gives 0.2 mA to the
+ff_125 (plain ngspice, the netlists of commit a526c8e, both drivers on the bias reference). The plan gives 0.2 mA to the
 two buffers and the two drivers together, so this line of the supply budget is
 overspent by about 0.13 mA; most of it is the vquad follower (59 uA) and the half-size
 replica (34 uA).
@@ -133,20 +135,20 @@ replica (34 uA).
 
 The charge each driver delivers while the window is open is the integral of its output
 current from en rising to wake falling (levels.cm_source_pc and the other three figures,
-plain ngspice run of bench/levels.sp on the committed netlists, mos_tt, 27 C).
+plain ngspice run of bench/levels.sp on the netlists of commit a526c8e, mos_tt, 27 C).
 
 | Level | Measured | From the per-node table | Difference |
 |---|---|---|---|
-| vcm | 4.85 pC sourced, 0.04 pC sunk, 4.81 pC net | four gates of 1.1 pF from 0 to 1.09 V: 4.80 pC | 0.2 % |
-| vquad | 6.00 pC sourced, 1.82 pC sunk, 4.18 pC net | four 2 pF outputs from 0 to 0.25 V while the drains fall 0.446 V: 5.57 pC; two 2 pF TIA stand-ins from 0 to 0.25 V while the far side rises 0.6 V: -1.40 pC; 4.17 pC | 0.3 % |
+| vcm | 4.86 pC sourced, 0.04 pC sunk, 4.82 pC net | four gates of 1.1 pF from 0 to 1.09 V: 4.80 pC | 0.4 % |
+| vquad | 5.97 pC sourced, 1.78 pC sunk, 4.19 pC net | four 2 pF outputs from 0 to 0.25 V while the drains fall 0.446 V: 5.57 pC; two 2 pF TIA stand-ins from 0 to 0.25 V while the far side rises 0.6 V: -1.40 pC; 4.17 pC | 0.5 % |
 
 The plan's table gives 1.2 pC for each input gate and 1.2 to 1.4 pC for each OTA output;
 with the drain step measured at tt_27 (1.163 V to 0.717 V) an OTA output takes 1.39 pC.
 vquad sources and sinks in the same window because the TIA stand-ins push up at once
 while the OTA drains pull down later.
 
-Charge over peak current gives 4.9 ns for vcm (0.977 mA at 2.0 ns) and 3.9 ns for vquad
-(1.08 mA at 6.9 ns). vcm first comes within 1 % 9.8 ns after en, 2.0 times the charge over
+Charge over peak current gives 5.0 ns for vcm (0.971 mA at 1.8 ns) and 3.9 ns for vquad
+(1.08 mA at 6.9 ns). vcm first comes within 1 % 10.1 ns after en, 2.0 times the charge over
 the peak current, because the copy's current falls as vcm approaches its level. vquad's
 settling is not set by its charge but by the OTA drains, which fall until about 18 ns.
 
@@ -155,7 +157,16 @@ settling is not set by its charge but by the OTA drains, which fall until about 
 Plain ngspice with bench/levels.sp, each corner library chosen on its own (run of 23
 December 2026). signoff's corners tie rppd and cap_cmim to the transistor corner.
 
-CROSSINGS
+| Case | Settle (ns) | Restart delay (ns) | Window (ns) | Offset (mV) | vcm (V) | vquad (V) | Power-down (uA) |
+|---|---|---|---|---|---|---|---|
+| mos_ss, res_bcs, cap_bcs, -40 C | 19.0 | -0.90 | 17.3 | 5.41 | 1.093 | 0.2461 | 0.0001 |
+| mos_ss, res_bcs, cap_bcs, 125 C | 26.5 | -1.67 | 17.7 | 2.57 | 1.085 | 0.2496 | 0.071 |
+| mos_ff, res_wcs, cap_wcs, -40 C | 23.8 | 0.05 | 23.1 | 1.45 | 1.094 | 0.2529 | 0.002 |
+| mos_ff, res_wcs, cap_wcs, 125 C | 25.4 | -0.36 | 24.0 | 5.69 | 1.089 | 0.2572 | 1.02 |
+
+Both hot crossings miss 25 ns, for the reason of F20, and the fast one also misses the
+power-down row. `make check` runs these four cases (tests/test_levels_crossings.tcl)
+and holds them to the level rows; the two hot ones are listed misses.
 
 ## Power-down
 
@@ -170,9 +181,12 @@ lower the total (same run series), so the row stays open (finding F21).
 
 Each of these is in signoff/pending with its figure.
 
-- level_settle misses 25 ns at tt_125 (26.6 ns) and ss_125 (31.7 ns), and
-  level_settle_low_supply at ss_m40 and 1.08 V (30.8 ns), finding F20.
+- level_settle misses 25 ns at tt_125 (26.7 ns) and ss_125 (31.9 ns), and
+  level_settle_low_supply at ss_m40 and 1.08 V (29.2 ns), finding F20. ss_m40 meets it
+  with no margin.
 - level_power_down is 1.02 uA at ff_125 and 0.25 uA at tt_125, finding F21.
+- The crossings of slow transistors with low rppd and of fast transistors with high rppd,
+  both at 125 C, miss the settle row, and the second also the power-down row.
 - The drivers draw 0.23 mA together, more than the plan's budget line for drivers and
   buffers.
 - Neither driver is drawn yet, so every row is also pending on its layout.
