@@ -1,4 +1,4 @@
-Bias reference: reference current, outputs, levels, start-up and power-down
+Bias reference: reference current, outputs, level taps, start-up, restarts and power-down
 
 xdut vdd 0 en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift_in
 + shift_qp shift_qn cm_tap quad_tap wake wakeb bias_reference
@@ -98,21 +98,19 @@ print kick_ns window_ns start_ns settle_ns tail_wake_ns
 * segment counts as the whole segment, so the row fails instead of losing a figure
 meas tran end_short find iref at=109n
 meas tran end_long find iref at=189n
-let short_ns = 44
-let long_ns = 59
+let restart_short_ns = (109n - 65n) * 1e9
+let restart_long_ns = (189n - 130n) * 1e9
 if abs(end_short / fref - 1) < 0.1
   meas tran t_short when eref = 0.1 fall = last from = 65n to = 109n
-  let short_ns = (t_short - 65n) * 1e9
+  let restart_short_ns = (t_short - 65n) * 1e9
 end
 if abs(end_long / fref - 1) < 0.1
   meas tran t_long when eref = 0.1 fall = last from = 130n to = 189n
-  let long_ns = (t_long - 130n) * 1e9
+  let restart_long_ns = (t_long - 130n) * 1e9
 end
-let restart_short_ns = short_ns
-let restart_long_ns = long_ns
-let restart_delay_ns = short_ns - start_ns
-if long_ns > short_ns
-  let restart_delay_ns = long_ns - start_ns
+let restart_delay_ns = restart_short_ns - start_ns
+if restart_long_ns > restart_short_ns
+  let restart_delay_ns = restart_long_ns - start_ns
 end
 print restart_short_ns restart_long_ns restart_delay_ns
 .endc
