@@ -12,7 +12,7 @@ WIDE := wide_pair_n_short wide_pair_n_long wide_pair_p_short wide_pair_p_long wi
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS) $(PRIMITIVES) $(WIDE))
 LIBRARY := $(wildcard lib/rivec/*.tcl)
 
-.PHONY: all layout signoff ringcheck check study clean
+.PHONY: all layout signoff ringcheck check study levels core-crossings clean
 
 all: layout signoff
 
@@ -50,14 +50,25 @@ check: layout ringcheck
 study:
 	mkdir -p build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit bench/study/*.sp build/study/
-	cd build/study && for corner in "tt 27" "ss -40" "ff 125"; do \
+	cd build/study && for corner in "tt 27 typ" "ss -40 wcs" "ff 125 bcs"; do \
 	    set -- $$corner; \
-	    printf '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_%s\n.temp %s\n' $$1 $$2 > corner.lib; \
+	    printf '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_%s\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_%s\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_%s\n.temp %s\n' $$1 $$3 $$3 $$2 > corner.lib; \
 	    for deck in *.sp; do \
 	        echo "$$deck at mos_$$1, $$2 C"; \
 	        ngspice -b $$deck 2>&1 | grep -E '^[a-z_0-9]+ += ' || exit 1; \
 	    done; \
 	done
+
+# level search of the core at the seven corners, written to trim/levels.csv
+levels:
+	tclsh trim/search_levels.tcl
+
+# core states at the crossings of passives against transistors, outside CI
+core-crossings:
+	tclsh bench/core_crossing.tcl ss bcs bcs -40 ss_m40
+	tclsh bench/core_crossing.tcl ss bcs bcs 125 ss_125
+	tclsh bench/core_crossing.tcl ff wcs wcs -40 ff_m40
+	tclsh bench/core_crossing.tcl ff wcs wcs 125 ff_125
 
 clean:
 	rm -rf build spec

@@ -2,15 +2,22 @@
 
 namespace eval phasor {}
 
+# Lines of a text file without leading and trailing blank lines; errors start with
+# the caller's name
+proc phasor::lines {who path} {
+    if {![file readable $path]} {
+        error "$who: cannot read $path"
+    }
+    set handle [open $path]
+    set text [string trim [::read $handle]]
+    close $handle
+    return [split $text \n]
+}
+
 # Read one complex value from a wrdata file with vector names and a single scale:
 # a header line, then one line of frequency, real and imaginary part.
 proc phasor::read {path} {
-    if {![file readable $path]} {
-        error "phasor: cannot read $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [::read $handle]] \n]
-    close $handle
+    set lines [lines phasor $path]
     if {[llength $lines] != 2} {
         error "phasor: $path holds [llength $lines] lines, expected a header and one point"
     }
@@ -57,12 +64,7 @@ proc phasor::angle_between {a b} {
 # Read a file of name and value lines, each of the given names exactly once and no
 # other; errors start with the caller's name
 proc phasor::named {who path names} {
-    if {![file readable $path]} {
-        error "$who: cannot read $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [::read $handle]] \n]
-    close $handle
+    set lines [lines $who $path]
     set figures [dict create]
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]

@@ -3,23 +3,18 @@
 # signoff's corners tie rppd and cap_cmim to the transistor corner, so the crossings
 # of the plan are run here in plain ngspice and held to the bench's own rows
 
+source [file join $root bench plain.tcl]
+
 # Run one bench on the schematics with one choice of each corner library, and
 # return its run folder
 proc crossing_run {bench cells mos res cap temp} {
     global root
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set models [file join $pdk ihp-sg13g2 libs.tech ngspice models]
     set folder [file join $root build crossings ${bench}_${mos}_${res}_$temp]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    plain::folder $folder
 
     set deck [open [file join $folder deck.sp] w]
     puts $deck "Crossing of $bench: mos_$mos, res_$res, cap_$cap, $temp C"
-    puts $deck ".lib [file join $models cornerMOSlv.lib] mos_$mos"
-    puts $deck ".lib [file join $models cornerRES.lib] res_$res"
-    puts $deck ".lib [file join $models cornerCAP.lib] cap_$cap"
-    puts $deck ".temp $temp\n.param vdd=1.2"
+    plain::header $deck $mos $res $cap $temp
     foreach cell $cells {
         set handle [open [file join $root netlist $cell.spice]]
         puts $deck [read $handle]
@@ -30,7 +25,6 @@ proc crossing_run {bench cells mos res cap temp} {
     close $handle
     close $deck
 
-    set ::env(PDK) ihp-sg13g2
     exec sh -c "cd [list $folder] && ngspice -b deck.sp > run.log 2>&1"
     return $folder
 }

@@ -1,0 +1,35 @@
+# Core states at a crossing of passives against transistors, in plain ngspice
+
+set bench [file dirname [file normalize [info script]]]
+set root [file dirname $bench]
+if {[llength $argv] != 5} {
+    error "core_crossing: usage: tclsh bench/core_crossing.tcl mos res cap temp level_corner"
+}
+lassign $argv mos res cap temp level_corner
+source [file join $bench plain.tcl]
+set folder [file join $root build crossings core_${mos}_${res}_$temp]
+plain::folder $folder
+
+# header of the crossing's libraries
+set handle [open [file join $folder header.spice] w]
+plain::header $handle $mos $res $cap $temp
+close $handle
+
+# every schematic that the core holds
+set handle [open [file join $folder cells.spice] w]
+foreach cell {bias_reference level_driver_cm level_driver_quad ota_array ota_tails ota_load
+        ota_steer tail_decoder vga_ota switch_quad summing_tia modulator_core} {
+    set source [open [file join $root netlist $cell.spice]]
+    puts $handle [read $source]
+    close $source
+}
+close $handle
+
+# run the states bench with the level code of the named corner
+puts "core_crossing: mos_$mos, res_$res, cap_$cap, $temp C, level of $level_corner"
+set env(SIGNOFF_DIR) $folder
+set env(SIGNOFF_HEADER) [file join $folder header.spice]
+set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+set env(SIGNOFF_CORNER) $level_corner
+set env(SIGNOFF_SEED) ""
+exec tclsh [file join $bench core.tcl] states >@stdout 2>@stderr
