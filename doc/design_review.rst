@@ -23,7 +23,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - Both sides of each quad are AC-coupled with cap_cmim. The switch channels are
        biased at 0.25 V through rppd, and each switch is about 40 um.
-     - switch_quad bench at every corner and the states bench at ss_m40 (not built)
+     - core_states at every corner and at ss_m40 and 1.08 V (signoff sim); the
+       switches are 20 um (F23)
    * - R2
      - b2 steered five pairs, about 1.25 % of ratio per mV, so 1 mV of buffer offset
        used the whole mismatch budget.
@@ -119,7 +120,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - The states bench sets each state with alter on the control sources, without
        reset, and repeats the first state at the end to show the same phasor. The
        ota_array bench already switches its states this way.
-     - states bench (not built)
+     - core_states in signoff run, whose measure fails if the repeat differs by more than
+       0.05 %
    * - S2
      - The gain estimate of -5 dB for one vector assumed in_ip and in_in driven in
        antiphase. From a single-ended input the pair gives half of that, so one vector is
@@ -128,7 +130,7 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - gain_db is measured with only in_ip and in_qp driven and in_in and in_qn
        terminated in 50 ohm. The margin is 4 dB and is not spent on lower current.
-     - states bench (not built)
+     - core_gain in signoff run
    * - S3
      - In the mixed state b2_sel = 0, b3_sel = 1 a replica still fully steered at 50 ns
        moves the envelope by 3.5 % or 4.7 %, so wake_up passes, while with both vectors
@@ -155,6 +157,38 @@ the cell or bench that will cover it, and signoff/pending lists it.
        degenerated pmos replica gives 0.67 to 0.86 % a step and 0.029 to 0.036 % per mV
        at the seven corners, and 1.07 % at ss_m40 and 1.08 V.
      - vga_ota_step and vga_ota_range at every corner in signoff run
+   * - D2
+     - The core's mismatch rows would re-trim every sample if the states bench searched
+       the level itself, so each sample would sit at 2.68 and the worst of 40 would not
+       show.
+     - serious
+     - trim/search_levels.tcl (make levels) picks the level code per corner on the
+       nominal schematic and writes trim/levels.csv, which says that it is generated.
+       core_states reads the code of its corner, and every mismatch sample takes the
+       tt_27 code.
+     - core_evm_8psk_mismatch and core_evm_16qam_mismatch in signoff run
+   * - D5
+     - A hand comparison that flags only a factor of 2 would pass a supply figure that
+       misses a whole branch.
+     - serious
+     - The core's supply current is compared with the budget line by line within 30 %
+       (doc/modulator_core.md). At tt_27 every line holds, the TIA at 3.77 mA against
+       3.0 mA (+26 %) because of its common-gate inputs (F22).
+     - core_supply.sp in make study; core_supply in signoff run
+   * - D6
+     - The plan's first TIA (Rf 200 ohm, 40 um) gave one vector -14.7 dB at tt_27 in a
+       rough path simulation, which left the gain row no margin.
+     - serious
+     - Superseded by D7 and then by F22: the core's TIA has common-gate inputs.
+     - core_gain in signoff run
+   * - D7
+     - With the real OTA, the D6 TIA at Rf 300 ohm left the gain row under 1 dB of margin
+       at the hot corners, so the plan moved to Rf of 450 ohm.
+     - serious
+     - On the core, Rf of 450 ohm was not enough either (F22). The core's gain is at
+       least -10 dB on its schematic at every corner, the worst -7.94 dB at ss_125.
+     - core_gain in signoff run; the comparison with the plan's Gain estimate in
+       doc/modulator_core.md
    * - F1
      - The plan gave the three fixed units a straight pair only, so the gate-drain
        feedthrough of three pairs was not cancelled. The small state then lagged the
@@ -321,7 +355,7 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - Open. With the inputs driven in antiphase the ratio sigma is 0.34 %. Level-shift
        sinks of nine units cut their share to 0.07 % but slowed the bias start-up at
        tt_27 from 3.6 to 6.5 ns, so they were not kept.
-     - evm_8psk_mismatch and evm_16qam_mismatch (not built)
+     - core_evm_8psk_mismatch and core_evm_16qam_mismatch in signoff run
    * - W1
      - A follower of the buffer's kind, compensated for 0.1 pF, cannot drive the 4.4 pF
        of vcm or the 12 pF of vquad with the feeds shorted and stay stable.
@@ -407,3 +441,31 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - Open. Stacking the copies' bottom switches too did not lower the total.
      - level_power_down, listed in signoff/pending
+   * - F22
+     - The plan's Gain estimate came from a path with one OTA on the summing node. In the
+       core the other quad's on switches tie the summing nodes to the other OTA's output,
+       about 100 - j80 ohm a side at 5.4 GHz, against the shunt TIA's input of about
+       217 ohm a side, so only 24 % of the OTA's short-circuit current reached the TIA.
+       With the plan's TIA (60 um, Rf 450 ohm) the gain row was -12.6 dB at tt_27 and
+       -14.7 dB at ss_125 (plain ngspice), below the -12 dB limit.
+     - serious
+     - Each side of the TIA is a common-gate stage, each gate fed from the other side's
+       input through 0.49 pF, AC-coupled into a shunt-feedback stage. The summing nodes
+       then sit near 75 ohm a side. The attempts are in doc/modulator_core.md.
+     - core_gain at every corner in signoff run
+   * - F23
+     - The plan sized the quad switches at 40 um for their on-resistance, but their
+       capacitance on the OTA outputs and the summing nodes costs more gain: 20 um
+       switches give 0.65 dB more gain than 40 um at tt_27 and ss_125 (plain ngspice).
+     - minor
+     - The switches are 20 um. They measure 25 ohm at tt_27 and about 87 ohm at ss_m40
+       and 1.08 V.
+     - core_gain in signoff run; ss_m40 at 1.08 V with signoff sim
+   * - F24
+     - The core's supply current spreads by 0.32 mA sigma (3.7 %) over the 40 mismatch
+       samples at tt_27 (signoff sim). At ff_125, where it is 10.64 mA, a sample about
+       one sigma high would exceed the core's 11 mA if the spread scales with the
+       current. The supply rows are held at the corners only, so no row shows it.
+     - minor
+     - Open. The share of each block under mismatch has not been run.
+     - none yet; the supply rows run without samples

@@ -58,6 +58,12 @@ The two level drivers, level_driver_cm and level_driver_quad, bring vcm and vqua
 within the bias reference's wake window (doc/level_driver.md). Their bench,
 bench/levels.sp, loads them with two real OTAs and TIA stand-ins, powers the block down
 twice, and bench/levels.tcl measures the settling of each enable.
+The core, modulator_core, joins two OTAs, two switch quads and the summing TIA with the
+bias reference and both drivers (doc/modulator_core.md). Its states bench is a
+`command` bench, bench/core.tcl, which writes and runs bench/core_states.sp at the
+corner's level code from trim/levels.csv and measures the 16 states with bench/evm.tcl.
+`make levels` writes trim/levels.csv again from the core_sweep bench at every corner,
+which takes about 20 minutes. Run it after you change a cell of the core.
 
 To see every figure of one testbench at one corner while you work, run for example
 
@@ -128,10 +134,17 @@ the vga_ota and levels benches in plain ngspice at the four crossings of passive
 transistors (tests/crossing.tcl) and holds them to the benches' own rows. A crossing that
 misses is a listed miss in signoff/pending.
 
+The core's states bench takes 17 s a run, so its crossings are left out of CI. You run
+them with `make core-crossings`, and the low-supply ones with
+`signoff sim signoff/modulator.toml core_states --corner ss_m40 --at vdd=1.08` (and
+ff_125).
+
 ## Studies
 
 `make study` runs the plain-ngspice decks in bench/study at mos_tt 27 C, mos_ss -40 C
-and mos_ff 125 C. Each keeps the case behind a finding of the design review.
+and mos_ff 125 C, with rppd and cap_cmim at the matching corner. Each keeps the case
+behind a finding of the design review, and core_supply.sp gives the core's supply
+current block by block.
 
 ## Repository
 
@@ -143,6 +156,7 @@ and mos_ff 125 C. Each keeps the case behind a finding of the design review.
 | bench | ngspice decks and Tcl measure scripts, and in bench/study the decks behind design-review findings |
 | check | the ring-continuity check and its table |
 | signoff | configurations, locked limits and the pending list |
+| trim | the level search and trim/levels.csv, which it writes |
 | doc | characterisation notes and the design review |
 | tests | the test suite, its cases and the deliberate test bugs in tests/faults |
 

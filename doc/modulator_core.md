@@ -1,0 +1,288 @@
+# Modulator core
+
+The cell `modulator_core` is the signal path of the modulator without the trim ladder and
+the two class-AB buffers. Two `vga_ota` cells turn the I and Q input vectors into
+differential currents, two `switch_quad` cells choose the polarity of each, and
+`summing_tia` adds the two currents at the summing nodes and drives the 100 ohm load.
+`bias_reference` and the two level drivers (`level_driver_cm` for vcm and
+`level_driver_quad` for vquad) are inside the core, so every bias current on the benches
+comes from the reference. The OTA outputs, the switch channels and the TIA inputs each sit
+at their own DC level, with cap_cmim between them.
+
+The core and its two new cells are proved on their schematics (netlist/modulator_core.spice,
+netlist/switch_quad.spice and netlist/summing_tia.spice) and are listed in
+signoff/modulator.toml with `layout = ""` until they are drawn.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| in_ip, in_in | input | I+ and I- vectors at 5.4 GHz, AC-coupled inside the OTA |
+| in_qp, in_qn | input | Q+ and Q- vectors, 90 degrees behind I |
+| out_p, out_n | output | differential output into 100 ohm |
+| b0, b1 | input | I and Q polarity: 0 routes the positive vector to sum_p |
+| b2_sel, b3_sel | input | I and Q magnitude: 1 large, 0 small |
+| b2, b3 | input | small-state trim levels of the I and Q OTA, from the buffers |
+| vref | input | reference level of both steering replicas, from the ladder |
+| en | input | 1 enables the core, 0 is power-down |
+| buf_i, buf_q | output | 20 uA bias sinks of the reference for the two buffers |
+| vdd, vss | supply | 1.2 V supply and ground |
+
+The control inputs are 1.2 V CMOS levels.
+
+## Switch quads
+
+Each quad has four nmos switches of 20/0.13 um between the OTA side (in_p, in_n) and the
+summing nodes. b low turns on the straight pair (in_p to sum_p, in_n to sum_n) and b high
+the crossed pair. The straight gates are driven from b through one inverter and the
+crossed gates through two, so that the quad loads b with one small gate. The channels are
+fed from vquad (0.25 V) through 2 kohm of rppd on the OTA side, and the summing nodes
+through 2 kohm inside the TIA, so no switch carries DC current.
+
+The plan sized the switches at 40 um for at most 36 ohm at ss_m40 and 1.08 V. On the core,
+the switches' capacitance costs more than their resistance: 20 um switches give 0.65 dB
+more gain than 40 um at tt_27 and at ss_125, and 80 um switches 1.8 dB less than 40 um
+(plain ngspice, one vector driven; finding F23).
+A 20 um switch measures 25 ohm at tt_27 and about 87 ohm at ss_m40 and 1.08 V, with its
+channel at 0.25 V.
+
+## Summing TIA
+
+Each side is a common-gate stage followed by a shunt-feedback stage.
+
+| Device | Size | Current at tt_27 |
+|---|---|---|
+| input coupling from sum_p, sum_n | 2 pF cap_cmim | |
+| common-gate device | 36/0.13 um | 0.50 mA |
+| its sink, cut by a 40/0.13 um switch in power-down | 48/0.26 um | |
+| cross-coupling of each gate to the other side's input | 0.49 pF cap_cmim | |
+| common-gate load | 780 ohm rppd | |
+| coupling into the shunt stage | 0.49 pF cap_cmim | |
+| shunt-stage nmos | 40/0.13 um | 1.27 mA |
+| its pmos load | 104/0.26 um | |
+| feedback, which also sets the stage's DC level | 7.8 kohm rppd | |
+| header | 300/0.13 um pmos | |
+
+The common-gate input holds the summing nodes at about 75 ohm a side at 5.4 GHz, so the
+current of one quad reaches the TIA instead of flowing into the other OTA's output. Each
+common-gate device takes its gate signal from the other side's input through a
+capacitor, which doubles its differential transconductance at no current. The gates are
+biased from a replica at 50 uA that stands on rppd, so the inputs sit near 0.34 V and the
+sinks keep their drain-source voltage at every corner. The shunt stage is AC-coupled from
+the common-gate load, so its own DC level comes from its feedback resistor alone. Every
+current is mirrored from the 50 uA that the reference sinks from the TIA's pmos diode.
+
+In power-down the header is off, the pmos line is pulled to vdd and each input sink is cut
+at its source. The cut switches matter because the header sits near vdd when off, so the
+common-gate devices see the whole supply. With them, the TIA draws 0.51 uA at ff_125 in
+power-down instead of 0.81 uA (plain ngspice, `make study` deck core_supply.sp with en low).
+
+### Why the TIA differs from the plan
+
+The plan's TIA was a single shunt-feedback stage of 60 um at 1.5 mA a side with Rf of
+450 ohm (review D7). On the core it gave one vector -15.6 dB at tt_27 and -17.7 dB at
+ss_125, so the gain row (large I and large Q, 3 dB above one vector) sat at -12.6 dB and
+-14.7 dB, below its -12 dB limit. The path simulation behind the plan's Gain estimate
+had one OTA on the summing node. In the core the other quad's on switches tie the
+summing nodes to the other OTA's output, which is only about 100 - j80 ohm a side at
+5.4 GHz, and the shunt stage's input is about 217 ohm a side, because its loop gain is
+held near 0.7 by the 50 ohm half-load. Only 24 % of the OTA's short-circuit current
+reached the TIA. Removing the Q quad from the same simulation gave -11.4 dB for one
+vector, close to the plan's table (finding F22).
+
+These attempts were recorded at tt_27 in plain ngspice, with one vector driven, all but
+the last with the 40 um switches of the plan.
+
+| Attempt | One vector | Supply |
+|---|---|---|
+| the plan's shunt stage, 60 um, Rf 450 ohm | -15.6 dB | 7.65 mA |
+| the same, 120 um, Rf 640 ohm | -14.0 dB | 7.68 mA |
+| common-gate stage at 1 mA straight into the shunt stage | -12.8 dB | 9.8 mA |
+| the same with Rf of 7.8 kohm and a 40 um shunt device | -9.8 dB | 9.7 mA |
+| regulated common gate, booster at 40 uA | -17.6 dB | 8.4 mA |
+| cross-coupled common gate, AC-coupled into the shunt stage, as built | -8.7 dB | 8.56 mA |
+
+The regulated common gate failed because its booster, at the current the budget allows,
+has too little gain at 5.4 GHz, and the common-gate gate node then follows its source.
+The common gate at 1 mA straight into the shunt stage reaches the gain, but draws
+11.8 mA at ff_125 by scaling, over the core's 11 mA. The cross-coupled version needs no
+booster and half the common-gate current.
+
+## Benches
+
+### core_states
+
+bench/core.tcl is a signoff `command` bench on modulator_core. For its corner it reads the
+level code from trim/levels.csv (mismatch samples take the tt_27 code), writes a deck
+from bench/core_states.sp and the drive circuit bench/core_drive.sp, runs ngspice and
+measures the states file that the deck writes.
+
+The drive circuit feeds in_ip and in_qp from 1 V sources through 50 ohm, with Q 90 degrees
+behind I, terminates in_in and in_qn in 50 ohm, and loads the outputs with 100 ohm. b2 and
+b3 are set to the ladder level of the code, vdd * (5/24 + (code - 7.5)/60), and vref to
+5/24 of vdd, so both follow vdd as the ladder's taps will. The deck sets each of the 16
+states with `alter` on the control sources, without reset, takes the operating point and
+the 5.4 GHz phasor of v(out_p) - v(out_n), and repeats the first state at the end.
+
+| Figure | Meaning |
+|---|---|
+| core_ratio | lesser of the I and Q large/small ratios (core_ratio_i, core_ratio_q) |
+| core_evm_8psk_pct | rms EVM of the eight 8-PSK states |
+| core_evm_16qam_pct | rms EVM of the sixteen 16-QAM states |
+| core_gain_db | output over the voltage at in_ip, worst of the four states with both vectors large |
+| core_supply_ma | supply current of the core, largest of the 16 states |
+| core_repeat_pct | the repeated first state against the first, in % of its magnitude |
+| core_level_code | the code read from trim/levels.csv |
+| need_8psk, need_16psk | tan(67.5 deg) and 1/tan(11.25 deg), computed in code |
+| paper_4db_amplitude, paper_4db_power | 4 dB as an amplitude ratio (1.585) and as a power ratio (2.512) |
+
+The measure stops with an error if the repeat differs by more than 0.05 %, which would
+mean that the states did not share one mismatch draw (review S1). It also stops on a
+missing, repeated or garbled state.
+
+### The EVM measure
+
+bench/evm.tcl reads the states file and maps the data bits as the paper does: b0 = m0 and
+b1 = m1, and for 8-PSK b2_sel = m2 with b3_sel = not m2, so the 8-PSK states are the
+eight with b2_sel different from b3_sel. The large and small I vectors are the mean of
+the output, signed by b0, over the eight states with b2_sel high or low, and the Q
+vectors likewise with b1 and b3_sel. Flipping b0 flips only the I vector, so the Q part
+cancels in each mean.
+
+The ideal point of a state has the I part +-L or +-S on the real axis and the Q part on
+the -j axis, because Q is driven 90 degrees behind I. 8-PSK takes L = cos 22.5 deg and
+S = sin 22.5 deg, and 16-QAM takes 3 and 1. The EVM is the rms error after the
+least-squares complex gain g = sum(m r*) / sum(|r|^2) is removed, divided by the rms of
+g r. With everything else ideal it gives the plan's table: 2.55 % and 4.55 % at
+L/S = 2.6, and 3.56 % and 3.54 % at 2.68. tests/test_core.tcl holds the hand case at
+2.6 (2.554 % and 4.545 %, worked in the test).
+
+### core_sweep and trim/levels.csv
+
+Until the ladder exists, the core's small level comes from trim/levels.csv (review D2).
+`make levels` runs trim/search_levels.tcl, which runs the core_sweep bench with
+`signoff sim` at each corner and picks the code whose lesser ratio is nearest 2.68, the
+larger ratio on a tie. The sweep sets b2 = b3 to each of the 16 ladder levels, because one
+tap will feed both buffers, and measures six states at each. It takes about 20 minutes,
+so it is not part of CI. No row reads core_sweep.
+
+## Corner table
+
+From `signoff run signoff/modulator.toml` on the schematic (run of 23 December 2026),
+at the level code of each corner in trim/levels.csv.
+
+| Corner | Code | b2, b3 (V) | Ratio | 8-PSK EVM (%) | 16-QAM EVM (%) | Gain (dB) | Supply (mA) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 7 | 0.240 | 2.685 | 3.60 | 3.48 | -5.59 | 8.57 |
+| tt_m40 | 7 | 0.240 | 2.683 | 3.59 | 3.50 | -5.12 | 8.19 |
+| tt_125 | 7 | 0.240 | 2.686 | 3.62 | 3.46 | -7.31 | 9.28 |
+| ff_m40 | 7 | 0.240 | 2.687 | 3.63 | 3.46 | -4.22 | 9.25 |
+| ff_125 | 8 | 0.260 | 2.673 | 3.46 | 3.62 | -6.50 | 10.51 |
+| ss_m40 | 7 | 0.240 | 2.680 | 3.56 | 3.53 | -5.60 | 7.30 |
+| ss_125 | 7 | 0.240 | 2.684 | 3.59 | 3.50 | -7.94 | 8.28 |
+
+Every row holds at every corner, and the gain is at least -10 dB on the schematic at
+every corner, which leaves 2 dB for layout and 2 dB more. The ratio moves little over the
+corners, so six corners take code 7 and ff_125 takes code 8. Without mismatch the I and Q
+paths are identical, so both EVMs come from the ratio alone and match the plan's table
+(3.56 % and 3.54 % at 2.68). The repeated first state agrees with the first to solver
+precision at every corner. The supply is the whole core's, of which the buffers and the
+ladder are not part, and is the same in every state within 5 uA.
+
+The states bench takes about 17 s a run, so its 47 runs (7 corners and 40 samples) cost
+about 14 CPU minutes. The whole `signoff run` of the modulator configuration took 10 min
+on eight cores (50 CPU minutes), with the quarter_switch fault re-running its row at the
+seven corners.
+
+## Mismatch
+
+40 fixed-seed samples at tt_27, code 7, in the same run.
+
+| Figure | Least | Greatest | Sigma |
+|---|---|---|---|
+| ratio | 2.644 | 2.702 | 0.012 (0.46 %) |
+| ratio of I | 2.644 | 2.707 | 0.015 |
+| ratio of Q | 2.654 | 2.718 | 0.014 |
+| 8-PSK EVM (%) | 3.25 | 3.93 | 0.14 |
+| 16-QAM EVM (%) | 3.19 | 3.86 | 0.14 |
+| gain (dB) | -6.78 | -4.72 | 0.47 |
+| supply (mA) | 7.87 | 9.19 | 0.32 |
+
+Both EVM rows hold in every sample with more than 1 point to spare. The ratio spreads by
+0.46 % sigma, a little over the 0.4 % of the EVM budget (finding F17), and its least
+sample (2.644) sits at the edge of the budget's window of 2.64 to 2.72. The supply current
+spreads by 3.7 % sigma (finding F24).
+
+## Crossings
+
+Outside CI, at the corner's level code. The low-supply runs are
+`signoff sim signoff/modulator.toml core_states --corner ss_m40 --at vdd=1.08` (and
+ff_125), and the crossings of passives against transistors are `make core-crossings`
+(plain ngspice, bench/core_crossing.tcl), both of 23 December 2026.
+
+| Case | Code | Ratio | 8-PSK EVM (%) | 16-QAM EVM (%) | Gain (dB) | Supply (mA) |
+|---|---|---|---|---|---|---|
+| ss_m40 at 1.08 V | 7 | 2.677 | 3.51 | 3.58 | -8.34 | 6.07 |
+| ff_125 at 1.08 V | 8 | 2.670 | 3.41 | 3.67 | -7.95 | 9.50 |
+| mos_ss, res_bcs, cap_bcs, -40 C | 7 | 2.681 | 3.56 | 3.53 | -4.23 | 8.93 |
+| mos_ss, res_bcs, cap_bcs, 125 C | 7 | 2.682 | 3.57 | 3.52 | -6.66 | 10.16 |
+| mos_ff, res_wcs, cap_wcs, -40 C | 7 | 2.686 | 3.62 | 3.47 | -5.74 | 7.54 |
+| mos_ff, res_wcs, cap_wcs, 125 C | 8 | 2.673 | 3.45 | 3.63 | -8.01 | 8.47 |
+
+Every case holds every core row. The lowest gain is -8.34 dB at ss_m40 and 1.08 V, and
+the highest supply 10.16 mA with slow transistors and low rppd at 125 C, where the low
+rppd raises the reference current. At 1.08 V the TIA's common-gate devices, their sinks
+and the pmos loads keep about 0.1 V or more of drain-source voltage above saturation
+(plain ngspice, ss_m40 and ff_125).
+
+## Comparisons
+
+### Gain against the plan's Gain estimate
+
+At tt_27 the plan's table gives one vector -9.8 dB with Rf of 450 ohm, so about -6.8 dB
+for large I and large Q. core_gain_db is -5.59 dB, 1.2 dB above it, and one vector alone
+(the mean I vector of the states file over the voltage at in_ip) is -8.60 dB. The
+agreement is within 1.5 dB, but the two are different circuits: the plan's
+path had one OTA on the summing node and the shunt TIA, which on the core gives -12.6 dB
+for the row (finding F22). The common-gate TIA wins back that loss, so the plan's
+figure and the core's agree only because the plan left out a loss that the core's TIA
+then removed. The large-large state is the I and Q vectors at 90 degrees and equal size,
+so it reads 3.01 dB above one vector, as the plan assumes.
+
+### Supply current against the budget
+
+From the study deck bench/study/core_supply.sp (`make study`, plain ngspice), which puts
+each block on its own ammeter. Its totals agree with core_supply_ma within 5 uA.
+
+| Block | Budget, typical | tt_27 | Off by | Budget, ff_125 | ff_125 |
+|---|---|---|---|---|---|
+| OTA I | 1.95 mA | 1.947 mA | -0.1 % | 2.38 mA | 2.377 mA |
+| OTA Q | 1.95 mA | 1.947 mA | -0.1 % | 2.38 mA | 2.377 mA |
+| TIA | 3.0 mA | 3.690 mA | +23 % | 4.6 mA | 4.580 mA |
+| bias reference | 0.75 mA | 0.748 mA | -0.3 % | 0.9 mA | 0.899 mA |
+| level drivers (the budget's line also holds both buffers) | 0.2 mA | 0.228 mA | +14 % | 0.3 mA | 0.273 mA |
+| quads | none | 0.000 mA | | none | 0.000 mA |
+| total without the ladder | 7.85 mA | 8.561 mA | +9 % | 10.55 mA | 10.506 mA |
+
+Every line is within 30 %. The TIA's line was written for a shunt stage of 1.5 mA a side.
+It now holds the shunt stages at 1.27 mA a side, the common-gate stages at 0.50 mA a side
+and 0.15 mA of bias, so the wrong step was the TIA's topology, not its current. The
+drivers alone already use more than their shared line, which leaves nothing for the
+buffers (noted on level_driver_quad in signoff/pending). At ff_125 the core draws
+10.51 mA against its own row of 11 mA.
+
+### Power-down
+
+The same study deck with en low gives 3.06 uA for the core at ff_125: the level drivers
+1.02 uA (finding F21), the TIA 0.51 uA, the bias reference 0.49 uA, each OTA 0.48 uA and
+both quads 0.08 uA. The quads' only path is their inverters, because the AC coupling on
+both sides breaks the DC stack of the plan's finding M3. The powerdown bench of the whole
+modulator is not built yet.
+
+## Fault
+
+The fault quarter_switch (tests/faults/quarter_switch.patch) draws the straight switch
+from in_p to sum_p at a quarter of its width, 5 um. In the same signoff run the 16-QAM
+EVM rose from 3.46 to 3.62 % to 9.62 to 11.33 % over the seven corners (11.33 % at
+ss_125), so spec:core_evm_16qam catches it at every corner. It moves to the locked
+evm_16qam row when the modulator's states bench exists.
