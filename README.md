@@ -143,8 +143,9 @@ ff_125).
 
 `make study` runs the plain-ngspice decks in bench/study at mos_tt 27 C, mos_ss -40 C
 and mos_ff 125 C, with rppd and cap_cmim at the matching corner. Each keeps the case
-behind a finding of the design review, and core_supply.sp gives the core's supply
-current block by block.
+behind a finding of the design review or a second opinion on a bench's figure:
+core_supply.sp gives the core's supply current block by block, enabled and in power-down,
+and core_gain.sp the gain of one vector.
 
 ## Repository
 

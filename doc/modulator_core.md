@@ -249,6 +249,15 @@ figure and the core's agree only because the plan left out a loss that the core'
 then removed. The large-large state is the I and Q vectors at 90 degrees and equal size,
 so it reads 3.01 dB above one vector, as the plan assumes.
 
+### Gain from a second deck
+
+bench/study/core_gain.sp (`make study`, plain ngspice) drives in_ip alone, with the
+other three inputs in 50 ohm, and takes the gain of one large vector straight from the
+.ac result. It gives -8.64 dB at tt_27 and -9.55 dB at mos_ff, 125 C against -8.60 and
+-9.51 dB for the I vector that bench/evm.tcl fits from the states file of the same
+corner, 0.04 dB apart. The states bench drives Q as well, and the cause of the
+difference was not run down.
+
 ### Supply current against the budget
 
 From the study deck bench/study/core_supply.sp (`make study`, plain ngspice), which puts
