@@ -70,14 +70,14 @@ proc core::level_code {path} {
 # the path of the file that it writes
 proc core::simulate {name code output} {
     variable bench
-    set folder [env SIGNOFF_DIR]
+    set folder [file normalize [env SIGNOFF_DIR]]
     set control [phasor::lines core [file join $bench $name.sp]]
 
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
     puts $handle [lindex $control 0]
-    puts $handle ".include [env SIGNOFF_HEADER]"
-    puts $handle ".include [env SIGNOFF_NETLIST]"
+    puts $handle ".include [file normalize [env SIGNOFF_HEADER]]"
+    puts $handle ".include [file normalize [env SIGNOFF_NETLIST]]"
     puts $handle ".param level_code=$code"
     puts $handle ".include [file join $bench core_drive.sp]"
     puts $handle [join [lrange $control 1 end] \n]

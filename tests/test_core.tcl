@@ -146,3 +146,25 @@ check core_bench_outside_signoff {
         error "the bench ran without signoff's variables: $message"
     }
 }
+
+check core_bench_simulation_fails {
+    set folder [file join $root build tests core_broken]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder header.spice] w]
+    puts $handle ".include [file join $folder no_such_models.lib]"
+    close $handle
+    set handle [open [file join $folder cells.spice] w]
+    puts $handle "* no cells"
+    close $handle
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_DIR $folder SIGNOFF_CORNER tt_27 SIGNOFF_SEED {} \
+        SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $folder cells.spice]]
+    set caught [catch {exec tclsh [file join $root bench core.tcl] states 2>@1} message]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    if {!$caught || ![string match "*core: *" $message]} {
+        error "the bench did not fail on a deck that cannot run: $message"
+    }
+}
