@@ -458,8 +458,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
        capacitance on the OTA outputs and the summing nodes costs more gain: 20 um
        switches give 0.65 dB more gain than 40 um at tt_27 and ss_125 (plain ngspice).
      - minor
-     - The switches are 20 um. They measure 25 ohm at tt_27 and about 87 ohm at ss_m40
-       and 1.08 V.
+     - The switches are 20 um. They measure 50 ohm at tt_27 and 87 ohm at ss_m40 and
+       1.08 V (switch_on.sp in make study).
      - core_gain in signoff run; ss_m40 at 1.08 V with signoff sim
    * - F24
      - The core's supply current spreads by 0.32 mA sigma (3.7 %) over the 40 mismatch

@@ -145,7 +145,7 @@ ff_125).
 and mos_ff 125 C, with rppd and cap_cmim at the matching corner. Each keeps the case
 behind a finding of the design review or a second opinion on a bench's figure:
 core_supply.sp gives the core's supply current block by block, enabled and in power-down,
-and core_gain.sp the gain of one vector.
+core_gain.sp the gain of one vector, and switch_on.sp the on-resistance of a quad switch.
 
 ## Repository
 

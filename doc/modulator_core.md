@@ -43,8 +43,8 @@ The plan sized the switches at 40 um for at most 36 ohm at ss_m40 and 1.08 V. On
 the switches' capacitance costs more than their resistance: 20 um switches give 0.65 dB
 more gain than 40 um at tt_27 and at ss_125, and 80 um switches 1.8 dB less than 40 um
 (plain ngspice, one vector driven; finding F23).
-A 20 um switch measures 25 ohm at tt_27 and about 87 ohm at ss_m40 and 1.08 V, with its
-channel at 0.25 V.
+With its channel at 0.25 V, a 20 um switch measures 50 ohm at tt_27 and 87 ohm at ss_m40
+with its gate at 1.08 V (bench/study/switch_on.sp in `make study`).
 
 ## Summing TIA
 
