@@ -347,15 +347,5 @@ proc levels::figures {folder} {
 }
 
 if {[info script] eq $::argv0} {
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    }
-    if {[catch {levels::figures $folder} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    phasor::post levels::figures
 }

@@ -84,3 +84,19 @@ proc phasor::named {who path names} {
     }
     return $figures
 }
+
+# Main of a post script: figures of the run folder (signoff's, or the one argument)
+# printed as name = value, or the error on stderr and exit 1
+proc phasor::post {command} {
+    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+    if {[llength $::argv] == 1} {
+        set folder [lindex $::argv 0]
+    }
+    if {[catch {$command $folder} figures]} {
+        puts stderr $figures
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

@@ -138,15 +138,5 @@ proc vga_ota::figures {folder} {
 }
 
 if {[info script] eq $::argv0} {
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    }
-    if {[catch {vga_ota::figures $folder} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    phasor::post vga_ota::figures
 }
