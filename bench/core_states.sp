@@ -1,5 +1,9 @@
 Core states: the 16 control states at 5.4 GHz, the first repeated last
 
+* Skip the plain Newton start of each operating point: it never converges on the core
+* and costs a third of the run before gmin stepping takes over.
+.option noopiter
+
 .control
 set num_threads=1
 op

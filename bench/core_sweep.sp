@@ -1,5 +1,9 @@
 Core sweep: six states at each of the sixteen ladder levels of b2 and b3
 
+* Skip the plain Newton start of each operating point: it never converges on the core
+* and costs a third of the run before gmin stepping takes over.
+.option noopiter
+
 .control
 set num_threads=1
 op
