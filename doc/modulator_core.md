@@ -189,10 +189,13 @@ paths are identical, so both EVMs come from the ratio alone and match the plan's
 precision at every corner. The supply is the whole core's, of which the buffers and the
 ladder are not part, and is the same in every state within 5 uA.
 
-The states bench takes about 17 s a run, so its 47 runs (7 corners and 40 samples) cost
-about 14 CPU minutes. The whole `signoff run` of the modulator configuration took 10 min
-on eight cores (50 CPU minutes), with the quarter_switch fault re-running its row at the
-seven corners.
+Every operating point of the core needs gmin stepping, so the decks set
+`.option noopiter` and skip the plain Newton start. A states run then takes about 14 s
+instead of 22 s (tt_27, plain ngspice on an idle core), and the 47 runs (7 corners and
+40 samples) about 11 CPU minutes; the figures do not change. Before that option, the
+whole `signoff run` of the modulator configuration took 10 min on eight cores
+(50 CPU minutes), with the quarter_switch fault re-running its row at the seven corners,
+and `bash .ci/run` on a clean clone held to two cores with taskset took 32 min.
 
 ## Mismatch
 
