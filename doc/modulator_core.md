@@ -192,10 +192,11 @@ ladder are not part, and is the same in every state within 5 uA.
 Every operating point of the core needs gmin stepping, so the decks set
 `.option noopiter` and skip the plain Newton start. A states run then takes about 14 s
 instead of 22 s (tt_27, plain ngspice on an idle core), and the 47 runs (7 corners and
-40 samples) about 11 CPU minutes; the figures do not change. Before that option, the
-whole `signoff run` of the modulator configuration took 10 min on eight cores
-(50 CPU minutes), with the quarter_switch fault re-running its row at the seven corners,
-and `bash .ci/run` on a clean clone held to two cores with taskset took 32 min.
+40 samples) about 11 CPU minutes; the figures do not change at any corner or sample.
+Before that option, the whole `signoff run` of the modulator configuration took 10 min
+on eight cores (50 CPU minutes), with the quarter_switch fault re-running its row at the
+seven corners. `bash .ci/run` on a clean clone held to two cores with taskset took
+32 min before the option and 30 min with it (commit afc4ae0).
 
 ## Mismatch
 
