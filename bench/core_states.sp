@@ -19,17 +19,13 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0
   let bit3 = floor($state / 8) % 2
   set bits = "$&bit0 $&bit1 $&bit2 $&bit3"
   let level = bit0 * $vdd_v
-  set level_v = "$&level"
-  alter vb0 dc = $level_v
+  alter vb0 dc = $&level
   let level = bit1 * $vdd_v
-  set level_v = "$&level"
-  alter vb1 dc = $level_v
+  alter vb1 dc = $&level
   let level = bit2 * $vdd_v
-  set level_v = "$&level"
-  alter vb2sel dc = $level_v
+  alter vb2sel dc = $&level
   let level = bit3 * $vdd_v
-  set level_v = "$&level"
-  alter vb3sel dc = $level_v
+  alter vb3sel dc = $&level
   op
   let supply_ma = i(vammeter) * 1e3
   set supply_text = "$&supply_ma"

@@ -14,9 +14,8 @@ shell rm -f core_sweep.txt
 * per level: large and small I with b0 both ways, and Q with b1 both ways
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level = $vdd_v * (5/24 + ($code - 7.5)/60)
-  set level_v = "$&level"
-  alter vb2 dc = $level_v
-  alter vb3 dc = $level_v
+  alter vb2 dc = $&level
+  alter vb3 dc = $&level
   foreach state 12 13 14 0 1 2
     let bit0 = $state % 2
     let bit1 = floor($state / 2) % 2
@@ -24,17 +23,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let bit3 = floor($state / 8) % 2
     set bits = "$&bit0 $&bit1 $&bit2 $&bit3"
     let level = bit0 * $vdd_v
-    set level_v = "$&level"
-    alter vb0 dc = $level_v
+    alter vb0 dc = $&level
     let level = bit1 * $vdd_v
-    set level_v = "$&level"
-    alter vb1 dc = $level_v
+    alter vb1 dc = $&level
     let level = bit2 * $vdd_v
-    set level_v = "$&level"
-    alter vb2sel dc = $level_v
+    alter vb2sel dc = $&level
     let level = bit3 * $vdd_v
-    set level_v = "$&level"
-    alter vb3sel dc = $level_v
+    alter vb3sel dc = $&level
     op
     ac lin 1 5.4e9 5.4e9
     let out = v(out_p) - v(out_n)
