@@ -74,3 +74,16 @@ proc crossing_rows {figures limits} {
         error [join $failures ", "]
     }
 }
+
+# One check for each of the four crossings of a bench: run it on the given cells and
+# hold its figures, from the named procedure, to its count of rows
+proc crossing_checks {bench cells figures count} {
+    foreach crossing {{ss bcs bcs -40} {ss bcs bcs 125} {ff wcs wcs -40} {ff wcs wcs 125}} {
+        lassign $crossing mos res cap temp
+        set name ${bench}_crossing_${mos}_res_${res}_[string map {- m} $temp]
+        check $name [list apply {{bench cells figures count mos res cap temp} {
+            set folder [crossing_run $bench $cells $mos $res $cap $temp]
+            crossing_rows [$figures $folder] [crossing_limits $bench $count]
+        }} $bench $cells $figures $count $mos $res $cap $temp]
+    }
+}
