@@ -31,9 +31,12 @@ proc levels::operating_point {path} {
     return $figures
 }
 
-# Read the transient record as a dict of columns, with time in ns
-proc levels::record {path} {
-    variable columns
+# Read the transient record as a dict of columns, with time in ns; the columns are
+# the level bench's unless given
+proc levels::record {path {columns {}}} {
+    if {$columns eq {}} {
+        set columns $levels::columns
+    }
     set lines [lines $path]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[join $header] ne [join $columns]} {
@@ -202,28 +205,13 @@ proc levels::charge {times values start end} {
     return [list $source $sink $peak]
 }
 
-# Collect every figure of one run folder
-proc levels::figures {folder} {
-    set operating [operating_point [file join $folder levels_op.txt]]
-    set path [file join $folder levels_tran.txt]
-    set record [record $path]
-    set times [dict get $record time]
-    set threshold [expr {[dict get $operating vdd_v] / 2.0}]
-
-    # take the levels and their offsets from the taps
-    set figures [dict create]
-    foreach level {vcm_v vquad_v} {
-        dict set figures $level [dict get $operating $level]
-    }
-    set cm [expr {1e3 * abs([dict get $operating vcm_v] - [dict get $operating tap_cm_v])}]
-    set quad [expr {1e3 * abs([dict get $operating vquad_v] - [dict get $operating tap_quad_v])}]
-    dict set figures cm_offset_mv $cm
-    dict set figures quad_offset_mv $quad
-    dict set figures offset_mv [expr {max($cm, $quad)}]
-    dict set figures pd_ua [dict get $operating pd_ua]
+# Split a record at the enable edges, low-high-low-high-low-high, into the cold
+# segment and the restarts after the shorter and the longer power-down, as name,
+# start and end in ns
+proc levels::segments {path times enable vdd} {
+    set threshold [expr {$vdd / 2.0}]
 
     # find the enable edges, low-high-low-high-low-high
-    set enable [dict get $record en_v]
     if {[lindex $enable 0] > $threshold} {
         error "levels: $path: en_v starts high"
     }
@@ -245,7 +233,7 @@ proc levels::figures {folder} {
     # end each high segment where en starts to fall, because the cell reacts
     # before en crosses half of vdd
     set leaves {}
-    foreach {time rising} [edges $times $enable [expr {0.9 * [dict get $operating vdd_v]}]] {
+    foreach {time rising} [edges $times $enable [expr {0.9 * $vdd}]] {
         if {!$rising} {
             lappend leaves $time
         }
@@ -279,6 +267,32 @@ proc levels::figures {folder} {
     } else {
         lappend segments restart_long $first $first_end restart_short $second $end
     }
+    return $segments
+}
+
+# Collect every figure of one run folder
+proc levels::figures {folder} {
+    set operating [operating_point [file join $folder levels_op.txt]]
+    set path [file join $folder levels_tran.txt]
+    set record [record $path]
+    set times [dict get $record time]
+    set threshold [expr {[dict get $operating vdd_v] / 2.0}]
+
+    # take the levels and their offsets from the taps
+    set figures [dict create]
+    foreach level {vcm_v vquad_v} {
+        dict set figures $level [dict get $operating $level]
+    }
+    set cm [expr {1e3 * abs([dict get $operating vcm_v] - [dict get $operating tap_cm_v])}]
+    set quad [expr {1e3 * abs([dict get $operating vquad_v] - [dict get $operating tap_quad_v])}]
+    dict set figures cm_offset_mv $cm
+    dict set figures quad_offset_mv $quad
+    dict set figures offset_mv [expr {max($cm, $quad)}]
+    dict set figures pd_ua [dict get $operating pd_ua]
+
+    set enable [dict get $record en_v]
+    set segments [segments $path $times $enable [dict get $operating vdd_v]]
+    lassign [lrange $segments 1 2] cold cold_end
 
     # average the final values over the last 10 ns of the cold segment
     if {$cold_end - $cold < 30.0} {

@@ -29,13 +29,17 @@ proc crossing_run {bench cells mos res cap temp} {
     return $folder
 }
 
-# Read the limits of a bench's rows that every corner holds from the configuration,
-# as name, figure, min and max, and check that the count is the one expected
+# Read the limits of a bench's rows that every corner holds from the configuration
+# and the specification, as name, figure, min and max, and check that the count is
+# the one expected
 proc crossing_limits {bench count} {
     global root
-    set handle [open [file join $root signoff modulator.toml]]
-    set text [read $handle]
-    close $handle
+    set text ""
+    foreach file {modulator.toml modulator.limits.toml} {
+        set handle [open [file join $root signoff $file]]
+        append text [read $handle]
+        close $handle
+    }
     set limits {}
     foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
         if {![regexp -line "^figure = \"$bench\\.(\[a-z_\]+)\"" $block -> figure]
@@ -55,6 +59,19 @@ proc crossing_limits {bench count} {
         error "crossing_limits: expected $count $bench rows, read [expr {[llength $limits] / 4}]"
     }
     return $limits
+}
+
+# Read the figures that the deck printed itself, as ngspice writes them in run.log
+proc crossing_printed {folder} {
+    set figures [dict create]
+    set handle [open [file join $folder run.log]]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^([a-z_0-9]+)\s+=\s+(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    close $handle
+    return $figures
 }
 
 # Hold a dict of figures to those rows
