@@ -68,8 +68,9 @@ the cell or bench that will cover it, and signoff/pending lists it.
        the envelope does not depend on b2.
      - serious
      - The wakeup bench runs a small-vector state, and the fault has entries on wake_up
-       and control_settling.
-     - both fault entries (not built); see also S3
+       and control_settling, and two on the buffer bench (D3).
+     - buffer_tail_slew and buffer_tail_settle in signoff run's faults; the entries on
+       wake_up and control_settling (not built); see also S3
    * - R8
      - Load, pair and tail needed 1.15 V at ss_m40, more than the 1.08 V crossing.
      - serious
@@ -167,6 +168,17 @@ the cell or bench that will cover it, and signoff/pending lists it.
        core_states reads the code of its corner, and every mismatch sample takes the
        tt_27 code.
      - core_evm_8psk_mismatch and core_evm_16qam_mismatch in signoff run
+   * - D3
+     - The buffer tail at a fifth might pass both wake_up and control_settling, because
+       with both vectors small the envelope needs b2 within only about 94 mV.
+     - serious
+     - The buffer bench has its own slew row, 16 V/us from vss to the top of the trim
+       range (0.4 V in the 25 ns left after the reference), measured on an input step
+       with the buffer awake, and a settling row of 30 ns from enable on the real
+       reference. The fault buffer_tail_slew drops the slew to 12.4 V/us at ss_m40 and
+       14.7 V/us at ss_125, and buffer_tail_settle raises the settling to 31 to 59 ns at
+       every corner, so both are caught. The buffer is not slowed.
+     - buffer_tail_slew and buffer_tail_settle in signoff run's faults
    * - D5
      - A hand comparison that flags only a factor of 2 would pass a supply figure that
        misses a whole branch.
@@ -469,3 +481,39 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - minor
      - Open. The share of each block under mismatch has not been run.
      - none yet; the supply rows run without samples
+   * - F25
+     - The buffer's offset spreads by 6.82 mV sigma over 40 samples at tt_27 (signoff run,
+       schematic), against the 2 mV that the plan allows. The bottom mirror of the folded
+       summing stage (3/0.5 um, over 20 uA) sets most of it and both input pairs the rest.
+       At about 0.033 % of ratio per mV it adds about 0.23 % of ratio sigma to each vector.
+     - serious
+     - Open. A larger or degenerated mirror cost the tracking row at ss_125 (-10.6 and
+       -12.6 mV), and four times the pair area cost phase margin or 4 to 8 ns of wake-up
+       (three versions in doc/control.md).
+     - buffer_offset_mismatch, listed in signoff/pending
+   * - F26
+     - At ss_m40 and 1.08 V, b2 and b3 come within 1 % 30.2 ns after enable on the ladder
+       bench, whose bias sinks switch on at en, against 25 ns; the buffer alone takes
+       29.6 ns there on the real reference (signoff sim).
+     - serious
+     - Open, kept as a row. The buffer's bias lines come up more slowly at low supply.
+     - ladder_path_settle_low_supply, listed in signoff/pending
+   * - F27
+     - Each buffer draws 117 uA at tt_27 and 159 uA at ff_125 (signoff run, schematic)
+       against the 50 uA of the supply budget. The tails are about 20 uA each for the
+       slew, the folding sources 20 uA, and the class-AB gate stacks 10 uA each so that
+       their lines come up within the wake-up.
+     - minor
+     - Accepted: the specification's buffer_quiescent row holds (200 uA), and both
+       buffers and the ladder add about 0.37 mA at ff_125 to the core's 10.51 mA, under
+       the 12 mA of the block.
+     - buffer_quiescent at every corner; supply_current on the whole block (not built)
+   * - F28
+     - The tap and vref take 14 to 19 ns to come within 1 % after enable, against about
+       6 ns for the string and tree alone, because the buffers' input pairs kick the tap
+       while the buffers start (signoff run, schematic). With vref's loads on an ideal
+       source they take as long, so the steering replicas are not the cause.
+     - minor
+     - None needed: the ladder's wake-up row allows 30 ns, and b2 and b3 come within
+       1 % in at most 21.3 ns on the ladder bench.
+     - ladder_wake and ladder_path_settle at every corner

@@ -64,6 +64,11 @@ bias reference and both drivers (doc/modulator_core.md). Its states bench is a
 corner's level code from trim/levels.csv and measures the 16 states with bench/evm.tcl.
 `make levels` writes trim/levels.csv again from the core_sweep bench at every corner,
 which takes about 20 minutes. Run it after you change a cell of the core.
+The control path, trim_ladder and class_ab_buffer, sets b2 and b3 (doc/control.md). The
+buffer bench, bench/buffer.sp, runs one buffer on the bias reference into one steering
+replica, and the ladder bench, bench/ladder.sp, runs the ladder into both buffers and
+both replicas. bench/buffer.tcl and bench/ladder.tcl measure the settling of each enable
+and code change.
 
 To see every figure of one testbench at one corner while you work, run for example
 
@@ -130,9 +135,9 @@ other count fails. You add a line there for each new cell.
 ## Crossings in make check
 
 signoff's corners tie rppd and cap_cmim to the transistor corner, so `make check` runs
-the vga_ota and levels benches in plain ngspice at the four crossings of passives against
-transistors (tests/crossing.tcl) and holds them to the benches' own rows. A crossing that
-misses is a listed miss in signoff/pending.
+the vga_ota, levels, buffer and ladder benches in plain ngspice at the four crossings of
+passives against transistors (tests/crossing.tcl) and holds them to the benches' rows
+that hold at every corner. A crossing that misses is a listed miss in signoff/pending.
 
 The core's states bench takes 17 s a run, so its crossings are left out of CI. You run
 them with `make core-crossings`, and the low-supply ones with
