@@ -34,14 +34,14 @@ proc crossing_run {bench cells mos res cap temp} {
 # the one expected
 proc crossing_limits {bench count} {
     global root
-    set text ""
+    set blocks {}
     foreach file {modulator.toml modulator.limits.toml} {
         set handle [open [file join $root signoff $file]]
-        append text [read $handle]
+        lappend blocks {*}[lrange [split [string map {"\[\[spec\]\]" \x01} [read $handle]] \x01] 1 end]
         close $handle
     }
     set limits {}
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+    foreach block $blocks {
         if {![regexp -line "^figure = \"$bench\\.(\[a-z_\]+)\"" $block -> figure]
                 || [regexp -line {^(at|corners|samples) = } $block]} {
             continue
