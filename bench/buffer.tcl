@@ -32,8 +32,7 @@ proc buffer::slew {path} {
         error [format "buffer: %s: the record ends %.6g ns after the step, less than 30" \
             $path [expr {$end - $step}]]
     }
-    set samples [lrange $output {*}[levels::span $times [expr {$end - 10.0}] $end]]
-    set final [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]
+    set final [levels::final $times $output $end]
     if {$final <= 0.0} {
         error "buffer: $path: the final output is $final V, not positive"
     }
@@ -72,11 +71,7 @@ proc buffer::measure {path vdd} {
         error [format "buffer: %s: the cold segment lasts %.6g ns, less than 30" \
             $path [expr {$cold_end - $cold}]]
     }
-    if {[catch {levels::span $times [expr {$cold_end - 10.0}] $cold_end} range]} {
-        error "buffer: $path: no samples in the last 10 ns of the cold segment"
-    }
-    set samples [lrange $output {*}$range]
-    set final [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]
+    set final [levels::final $times $output $cold_end]
     if {$final <= 0.0} {
         error "buffer: $path: the final output is $final V, not positive"
     }

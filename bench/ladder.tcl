@@ -74,12 +74,6 @@ proc ladder::changes {times codes} {
     return $changes
 }
 
-# Mean of a column over the last 10 ns before end
-proc ladder::final {times values end} {
-    set samples [lrange $values {*}[levels::span $times [expr {$end - 10.0}] $end]]
-    return [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]
-}
-
 # Collect every figure of one run folder
 proc ladder::figures {folder} {
     variable columns
@@ -136,7 +130,7 @@ proc ladder::figures {folder} {
     lassign [dict get $table $code] static(tap_v) static(vref_v)
     foreach name {tap_v vref_v b2_v b3_v} {
         set values [dict get $record $name]
-        set final [final $times $values $cold_end]
+        set final [levels::final $times $values $cold_end]
         if {$final <= 0.0} {
             error "ladder: $path: the final value of $name is $final, not positive"
         }
@@ -165,7 +159,7 @@ proc ladder::figures {folder} {
     set ends [concat [lmap {time old new} [lrange $changes 3 end] {set time}] [lindex $times end]]
     set worst 0.0
     foreach {start old new} $changes stop $ends {
-        set final [final $times $taps $stop]
+        set final [levels::final $times $taps $stop]
         set level [lindex [dict get $table $new] 0]
         if {abs($final - $level) > 0.01 * $level} {
             error [format "ladder: %s: the tap ends at %.6g V after code %d to %d, not at the level of code %d, %.6g V" \

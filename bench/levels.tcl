@@ -121,6 +121,15 @@ proc levels::span {times start end} {
     return [list $first $last]
 }
 
+# Mean of a column over the last 10 ns before end, in the record's time unit of ns
+proc levels::final {times values end} {
+    if {[catch {span $times [expr {$end - 10.0}] $end} range]} {
+        error [format "levels: no samples in the 10 ns before %.6g ns" $end]
+    }
+    set samples [lrange $values {*}$range]
+    return [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]
+}
+
 # Measure the settle time from start and whether the level reached its 1 % band
 # before the end, interpolating the entry after the last sample outside
 proc levels::settle {times values start end final} {
@@ -299,13 +308,8 @@ proc levels::figures {folder} {
         error [format "levels: %s: the cold segment lasts %.6g ns, less than 30" \
             $path [expr {$cold_end - $cold}]]
     }
-    if {[catch {span $times [expr {$cold_end - 10.0}] $cold_end} range]} {
-        error "levels: $path: no samples in the last 10 ns of the cold segment"
-    }
-    lassign $range first_index last_index
     foreach level {vcm_v vquad_v} {
-        set samples [lrange [dict get $record $level] $first_index $last_index]
-        set final [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]
+        set final [final $times [dict get $record $level] $cold_end]
         if {$final <= 0.0} {
             error "levels: $path: the final value of $level is $final, not positive"
         }

@@ -52,6 +52,28 @@ proc expect_error {script pattern} {
     }
 }
 
+# a bench script run on a broken folder must exit non-zero
+proc expect_script_fails {script folder} {
+    global root
+    if {![catch {exec tclsh [file join $root bench $script] $folder}]} {
+        error "$script exited 0 on [file tail $folder]"
+    }
+}
+
+# a bench script run with no argument reads SIGNOFF_DIR and prints first the
+# line given
+proc expect_script_first_line {script folder first} {
+    global root
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root bench $script]} output]
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    if {$status || [lindex [split $output \n] 0] ne $first} {
+        error "the script printed '$output'"
+    }
+}
+
 foreach file [lsort [glob -directory [file join $root tests] test_*.tcl]] {
     puts "== [file tail $file]"
     source $file

@@ -75,20 +75,11 @@ foreach {broken pattern} {
 }
 
 check buffer_script_fails {
-    if {![catch {exec tclsh [file join $root bench buffer.tcl] [file join $buffer_cases garbled]}]} {
-        error "the script exited 0 on a garbled record"
-    }
+    expect_script_fails buffer.tcl [file join $buffer_cases garbled]
 }
 
 check buffer_script_signoff_dir {
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) [file join $buffer_cases clean]
-    set status [catch {exec tclsh [file join $root bench buffer.tcl]} output]
-    unset ::env(SIGNOFF_DIR)
-    array set ::env $saved
-    if {$status || [lindex [split $output \n] 0] ne "final_level_v = 0.24"} {
-        error "the script printed '$output'"
-    }
+    expect_script_first_line buffer.tcl [file join $buffer_cases clean] "final_level_v = 0.24"
 }
 
 check buffer_script_never_settles {

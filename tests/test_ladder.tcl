@@ -84,18 +84,9 @@ foreach {broken pattern} {
 }
 
 check ladder_script_fails {
-    if {![catch {exec tclsh [file join $root bench ladder.tcl] [file join $ladder_cases codes_garbled]}]} {
-        error "the script exited 0 on a garbled code table"
-    }
+    expect_script_fails ladder.tcl [file join $ladder_cases codes_garbled]
 }
 
 check ladder_script_signoff_dir {
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) [file join $ladder_cases clean]
-    set status [catch {exec tclsh [file join $root bench ladder.tcl]} output]
-    unset ::env(SIGNOFF_DIR)
-    array set ::env $saved
-    if {$status || [lindex [split $output \n] 0] ne "step_min_mv = 18"} {
-        error "the script printed '$output'"
-    }
+    expect_script_first_line ladder.tcl [file join $ladder_cases clean] "step_min_mv = 18"
 }

@@ -166,18 +166,9 @@ foreach {broken pattern} {
 }
 
 check levels_script_fails {
-    if {![catch {exec tclsh [file join $root bench levels.tcl] [file join $cases garbled]}]} {
-        error "the script exited 0 on a garbled record"
-    }
+    expect_script_fails levels.tcl [file join $cases garbled]
 }
 
 check levels_script_signoff_dir {
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) [file join $cases clean]
-    set status [catch {exec tclsh [file join $root bench levels.tcl]} output]
-    unset ::env(SIGNOFF_DIR)
-    array set ::env $saved
-    if {$status || [lindex [split $output \n] 0] ne "vcm_v = 1.0905"} {
-        error "the script printed '$output'"
-    }
+    expect_script_first_line levels.tcl [file join $cases clean] "vcm_v = 1.0905"
 }

@@ -59,7 +59,5 @@ foreach broken {missing truncated out_of_order garbled short_line zero_small mis
 }
 
 check vga_ota_script_fails {
-    if {![catch {exec tclsh [file join $root bench vga_ota.tcl] [file join $cases garbled]}]} {
-        error "the script exited 0 on a garbled file"
-    }
+    expect_script_fails vga_ota.tcl [file join $cases garbled]
 }
