@@ -63,12 +63,14 @@ study:
 levels:
 	tclsh trim/search_levels.tcl
 
-# core states at the crossings of passives against transistors, outside CI
+# core states and wake-up at the crossings of passives against transistors, outside CI
 core-crossings:
-	tclsh bench/core_crossing.tcl ss bcs bcs -40 ss_m40
-	tclsh bench/core_crossing.tcl ss bcs bcs 125 ss_125
-	tclsh bench/core_crossing.tcl ff wcs wcs -40 ff_m40
-	tclsh bench/core_crossing.tcl ff wcs wcs 125 ff_125
+	for mode in states wakeup; do \
+	    tclsh bench/core_crossing.tcl $$mode ss bcs bcs -40 ss_m40 && \
+	    tclsh bench/core_crossing.tcl $$mode ss bcs bcs 125 ss_125 && \
+	    tclsh bench/core_crossing.tcl $$mode ff wcs wcs -40 ff_m40 && \
+	    tclsh bench/core_crossing.tcl $$mode ff wcs wcs 125 ff_125 || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,7 @@
 # Core benches: states and level sweep of modulator_core
 
 source [file join [file dirname [info script]] evm.tcl]
+source [file join [file dirname [info script]] envelope.tcl]
 
 namespace eval core {
     variable bench [file dirname [file normalize [info script]]]
@@ -147,6 +148,17 @@ proc core::states {} {
     puts [format "paper_4db_power = %.4f" [dict get $figures paper_4db_power]]
 }
 
+# Print the figures of the wake-up bench
+proc core::wakeup {} {
+    variable root
+    set code [level_code [file join $root trim levels.csv]]
+    simulate core_wakeup $code core_wakeup.txt
+    dict for {name value} [envelope::figures [file normalize [env SIGNOFF_DIR]]] {
+        puts [format "%s = %.6g" $name $value]
+    }
+    puts [format "core_level_code = %d" $code]
+}
+
 # Read the sweep file: per line the code, b0 b1 b2_sel b3_sel and the output
 # phasor, six states at each of the 16 codes. Returns a dict of code to a dict of
 # state to phasor.
@@ -241,6 +253,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     switch -- [lindex $argv 0] {
         states { core::states }
         sweep { core::sweep }
-        default { error "core: usage: tclsh bench/core.tcl states|sweep" }
+        wakeup { core::wakeup }
+        default { error "core: usage: tclsh bench/core.tcl states|sweep|wakeup" }
     }
 }

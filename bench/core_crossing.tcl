@@ -1,13 +1,13 @@
-# Core states at a crossing of passives against transistors, in plain ngspice
+# Core benches at a crossing of passives against transistors, in plain ngspice
 
 set bench [file dirname [file normalize [info script]]]
 set root [file dirname $bench]
-if {[llength $argv] != 5} {
-    error "core_crossing: usage: tclsh bench/core_crossing.tcl mos res cap temp level_corner"
+if {[llength $argv] != 6 || [lindex $argv 0] ni {states wakeup}} {
+    error "core_crossing: usage: tclsh bench/core_crossing.tcl states|wakeup mos res cap temp level_corner"
 }
-lassign $argv mos res cap temp level_corner
+lassign $argv mode mos res cap temp level_corner
 source [file join $bench plain.tcl]
-set folder [file join $root build crossings core_${mos}_${res}_$temp]
+set folder [file join $root build crossings core_${mode}_${mos}_${res}_$temp]
 plain::folder $folder
 
 # header of the crossing's libraries
@@ -25,11 +25,11 @@ foreach cell {bias_reference level_driver_cm level_driver_quad ota_array ota_tai
 }
 close $handle
 
-# run the states bench with the level code of the named corner
-puts "core_crossing: mos_$mos, res_$res, cap_$cap, $temp C, level of $level_corner"
+# run the bench with the level code of the named corner
+puts "core_crossing: $mode at mos_$mos, res_$res, cap_$cap, $temp C, level of $level_corner"
 set env(SIGNOFF_DIR) $folder
 set env(SIGNOFF_HEADER) [file join $folder header.spice]
 set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
 set env(SIGNOFF_CORNER) $level_corner
 set env(SIGNOFF_SEED) ""
-exec tclsh [file join $bench core.tcl] states >@stdout 2>@stderr
+exec tclsh [file join $bench core.tcl] $mode >@stdout 2>@stderr

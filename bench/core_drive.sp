@@ -6,24 +6,33 @@ xdut in_ip in_in in_qp in_qn out_p out_n b0 b1 b2_sel b3_sel b2 b3 vref en buf_i
 * supply, the core's own through an ammeter
 vsupply supply 0 {vdd}
 vammeter supply core 0
-ven en 0 {vdd}
 
-* control bits and levels; vref and the small level follow vdd as the ladder will
+* en and the small level are steady for .op and .ac; in .tran en rises at 2 ns, is
+* low for 5 ns at 72 ns and for 20 ns at 147 ns, and b2 and b3 follow it, because
+* the buffers pull them to vss in power-down
+.param small_level = {vdd*(5/24 + (level_code - 7.5)/60)}
+ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 72n {vdd} 72.1n 0 77n 0 77.1n {vdd}
++ 147n {vdd} 147.1n 0 167n 0 167.1n {vdd})
+vb2 b2 0 dc {small_level} pwl(0 0 2n 0 2.1n {small_level} 72n {small_level} 72.1n 0
++ 77n 0 77.1n {small_level} 147n {small_level} 147.1n 0 167n 0 167.1n {small_level})
+vb3 b3 0 dc {small_level} pwl(0 0 2n 0 2.1n {small_level} 72n {small_level} 72.1n 0
++ 77n 0 77.1n {small_level} 147n {small_level} 147.1n 0 167n 0 167.1n {small_level})
+
+* control bits; vref follows vdd as the ladder's will
 vb0 b0 0 0
 vb1 b1 0 0
 vb2sel b2_sel 0 0
 vb3sel b3_sel 0 0
 vvref vref 0 {vdd*5/24}
-vb2 b2 0 {vdd*(5/24 + (level_code - 7.5)/60)}
-vb3 b3 0 {vdd*(5/24 + (level_code - 7.5)/60)}
 
 * the buffers' bias sinks, held as the buffers will hold them
 vbufi buf_i 0 0.6
 vbufq buf_q 0 0.6
 
-* in_ip and in_qp through 50 ohm with Q 90 degrees behind I, in_in and in_qn in 50 ohm
-vdrivei drive_i 0 dc 0 ac 1 0
-vdriveq drive_q 0 dc 0 ac 1 -90
+* in_ip and in_qp through 50 ohm with Q 90 degrees behind I, in_in and in_qn in
+* 50 ohm; 20 mV for .tran keeps the core linear, as its .ac phasors assume
+vdrivei drive_i 0 dc 0 ac 1 0 sin(0 0.02 5.4g 0 0 0)
+vdriveq drive_q 0 dc 0 ac 1 -90 sin(0 0.02 5.4g 0 0 -90)
 rdrivei drive_i in_ip 50
 rdriveq drive_q in_qp 50
 rtermi in_in 0 50

@@ -4,10 +4,10 @@ xbias supply 0 en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift_i
 + shift_qp shift_qn cm_tap quad_tap wake wakeb bias_reference
 xcm drivers 0 en wakeb cm_tap cm_out level_driver_cm
 xquad drivers 0 en wakeb quad_tap quad_out level_driver_quad
-xotai pad_ip pad_in chan_ip chan_in 0 b2 vref en vcm tail_i steer_i shift_ip shift_in
-+ supply 0 vga_ota
-xotaq pad_qp pad_qn chan_qp chan_qn 0 b2 vref en vcm tail_q steer_q shift_qp shift_qn
-+ supply 0 vga_ota
+xotai pad_ip pad_in chan_ip chan_in 0 b2 vref en wakeb vcm tail_i steer_i shift_ip
++ shift_in supply 0 vga_ota
+xotaq pad_qp pad_qn chan_qp chan_qn 0 b2 vref en wakeb vcm tail_q steer_q shift_qp
++ shift_qn supply 0 vga_ota
 
 * supply, the drivers' own through an ammeter; en low for 5 ns at 100 ns and for
 * 20 ns at 200 ns
@@ -27,12 +27,6 @@ rpqp pad_qp 0 50
 rpqn pad_qn 0 50
 vvref vref 0 {vdd*5/24}
 vb2 b2 0 {vdd*5/24}
-
-* input feeds inside each OTA, shorted by pmos while the window is open
-xsip xotai.gate_p wakeb vcm supply sg13_lv_pmos w=4u l=0.13u ng=1
-xsin xotai.gate_n wakeb vcm supply sg13_lv_pmos w=4u l=0.13u ng=1
-xsqp xotaq.gate_p wakeb vcm supply sg13_lv_pmos w=4u l=0.13u ng=1
-xsqn xotaq.gate_n wakeb vcm supply sg13_lv_pmos w=4u l=0.13u ng=1
 
 * quad channel feeds of 2 kohm, shorted by nmos while the window is open
 xrip vquad chan_ip 0 rppd w=1e-6 l=7.5e-6

@@ -14,15 +14,15 @@ xcm vdd vss en wakeb cm_tap vcm level_driver_cm
 xquad vdd vss en wakeb quad_tap vquad level_driver_quad
 
 * transconductors
-xotai in_ip in_in i_p i_n b2_sel b2 vref en vcm tail_i steer_i shift_ip shift_in
-+ vdd vss vga_ota
-xotaq in_qp in_qn q_p q_n b3_sel b3 vref en vcm tail_q steer_q shift_qp shift_qn
-+ vdd vss vga_ota
+xotai in_ip in_in i_p i_n b2_sel b2 vref en wakeb vcm tail_i steer_i shift_ip
++ shift_in vdd vss vga_ota
+xotaq in_qp in_qn q_p q_n b3_sel b3 vref en wakeb vcm tail_q steer_q shift_qp
++ shift_qn vdd vss vga_ota
 
 * polarity quads onto the summing nodes
-xquadi i_p i_n sum_p sum_n b0 vquad vdd vss switch_quad
-xquadq q_p q_n sum_p sum_n b1 vquad vdd vss switch_quad
+xquadi i_p i_n sum_p sum_n b0 wake vquad vdd vss switch_quad
+xquadq q_p q_n sum_p sum_n b1 wake vquad vdd vss switch_quad
 
 * summing TIA
-xtia sum_p sum_n out_p out_n tia en vquad vdd vss summing_tia
+xtia sum_p sum_n out_p out_n tia en wake vquad vdd vss summing_tia
 .ends

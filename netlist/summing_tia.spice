@@ -6,7 +6,7 @@
 * current gain into the 100 ohm load. Every current is a mirror of the reference's
 * 50 uA. In power-down the pmos header is off, the pmos line is pulled to vdd and
 * the input sinks are cut at their sources.
-.subckt summing_tia sum_p sum_n out_p out_n tia en vquad vdd vss
+.subckt summing_tia sum_p sum_n out_p out_n tia en wake vquad vdd vss
 
 * enable inverter
 xinvn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -61,4 +61,8 @@ xcinp sum_p src_p cap_cmim w=36.5e-6 l=36.5e-6
 xcinn sum_n src_n cap_cmim w=36.5e-6 l=36.5e-6
 xfeedp vquad sum_p vss rppd w=1e-6 l=7.5e-6
 xfeedn vquad sum_n vss rppd w=1e-6 l=7.5e-6
+
+* feed shorts while the wake window is open
+xwakep vquad wake sum_p vss sg13_lv_nmos w=2u l=0.13u ng=1
+xwaken vquad wake sum_n vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends

@@ -1,14 +1,19 @@
 * Variable-gain OTA
 
 * Units 1 to 5 have no tail on their crossed pairs, whose sources are left open.
-.subckt vga_ota in_p in_n out_p out_n b2_sel b2 vref en vcm tail steer shift_p shift_n
-+ vdd vss
+.subckt vga_ota in_p in_n out_p out_n b2_sel b2 vref en wakeb vcm tail steer shift_p
++ shift_n vdd vss
 
 * input coupling and common-mode feed
 xcinp in_p gate_p cap_cmim w=25.8e-6 l=25.8e-6
 xcinn in_n gate_n cap_cmim w=25.8e-6 l=25.8e-6
 xrcmp gate_p vcm vss rppd w=1e-6 l=7.2e-6
 xrcmn gate_n vcm vss rppd w=1e-6 l=7.2e-6
+
+* feed shorts while the wake window is open, so the input capacitors charge at the
+* driver's rate; pmos because vcm sits 0.11 V below vdd
+xwakep gate_p wakeb vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xwaken gate_n wakeb vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * pairs, tails and loads
 xarray gate_p gate_n drain_p drain_n tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8

@@ -137,15 +137,19 @@ foreach broken {sweep_missing sweep_garbled sweep_missing_file} {
     check core_$broken [list expect_error [list core::read_sweep [file join $cases $broken]] core:*]
 }
 
-check core_bench_outside_signoff {
+proc core_outside_signoff {mode} {
+    global root
     set saved [array get ::env SIGNOFF_*]
     array unset ::env SIGNOFF_*
-    set caught [catch {exec tclsh [file join $root bench core.tcl] states 2>@1} message]
+    set caught [catch {exec tclsh [file join $root bench core.tcl] $mode 2>@1} message]
     array set ::env $saved
     if {!$caught || ![string match "*SIGNOFF_*is not set*" $message]} {
         error "the bench ran without signoff's variables: $message"
     }
 }
+
+check core_bench_outside_signoff {core_outside_signoff states}
+check core_wakeup_outside_signoff {core_outside_signoff wakeup}
 
 check core_bench_simulation_fails {
     set folder [file join $root build tests core_broken]

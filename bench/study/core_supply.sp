@@ -31,13 +31,13 @@ xbias vdd_bias 0 en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift
 + shift_qp shift_qn cm_tap quad_tap wake wakeb bias_reference
 xcm vdd_drivers 0 en wakeb cm_tap vcm level_driver_cm
 xquad vdd_drivers 0 en wakeb quad_tap vquad level_driver_quad
-xotai in_ip in_in i_p i_n en b2 vref en vcm tail_i steer_i shift_ip shift_in
+xotai in_ip in_in i_p i_n en b2 vref en wakeb vcm tail_i steer_i shift_ip shift_in
 + vdd_otai 0 vga_ota
-xotaq in_qp in_qn q_p q_n en b3 vref en vcm tail_q steer_q shift_qp shift_qn
+xotaq in_qp in_qn q_p q_n en b3 vref en wakeb vcm tail_q steer_q shift_qp shift_qn
 + vdd_otaq 0 vga_ota
-xquadi i_p i_n sum_p sum_n 0 vquad vdd_quads 0 switch_quad
-xquadq q_p q_n sum_p sum_n 0 vquad vdd_quads 0 switch_quad
-xtia sum_p sum_n out_p out_n tia en vquad vdd_tia 0 summing_tia
+xquadi i_p i_n sum_p sum_n 0 wake vquad vdd_quads 0 switch_quad
+xquadq q_p q_n sum_p sum_n 0 wake vquad vdd_quads 0 switch_quad
+xtia sum_p sum_n out_p out_n tia en wake vquad vdd_tia 0 summing_tia
 
 * levels, inputs and load as on the states bench
 vvref vref 0 0.25

@@ -1,0 +1,107 @@
+# Wake-up envelope measure cases
+
+source [file join $root bench envelope.tcl]
+set cases [file join $root tests cases wakeup]
+set carrier_period [expr {1.0 / 5.4}]
+
+proc wakeup_case {name} {
+    global cases
+    return [envelope::figures [file join $cases $name]]
+}
+
+# Check some figures of one case, given as name, value and tolerance
+proc wakeup_expect {case expected} {
+    set figures [wakeup_case $case]
+    foreach {name value tolerance} $expected {
+        expect_near $name [dict get $figures $name] [uplevel #0 [list expr $value]] \
+            [uplevel #0 [list expr $tolerance]]
+    }
+}
+
+# One period of 2 mV on 1 mV of DC, 20 points: the one-bin DFT gives the
+# amplitude, not the peak-to-peak, and rejects the DC
+check wakeup_amplitude_one_period {
+    set times {}
+    set values {}
+    for {set index 0} {$index < 40} {incr index} {
+        set time [expr {$index * $carrier_period / 20.0}]
+        lappend times $time
+        lappend values [expr {1.0 + 2.0 * sin(2.0 * 4.0 * atan(1.0) * $time / $carrier_period + 0.3)}]
+    }
+    set periods [envelope::amplitudes $times $values $carrier_period]
+    if {[llength $periods] != 2} {
+        error "[llength $periods] periods from 40 points"
+    }
+    expect_near amplitude [lindex $periods 0 2] 2.0 1e-9
+    expect_near end [lindex $periods 0 1] $carrier_period 1e-12
+}
+
+# Every envelope in the clean case is A*(1 - k*exp(-t/tau)) from the half-vdd
+# crossing of en, so it enters the 5 % band at tau*ln(20*k). Each period's
+# amplitude is the envelope near the period's middle and the settle time is
+# the end of the last period outside, so it lies within half a period of that.
+# cold: tau 2 ns from zero, 2*ln(20) = 5.99 ns; short restart: tau 1.5 ns from
+# half, 1.5*ln(10) = 3.45 ns; long restart: tau 2.5 ns, 2.5*ln(20) = 7.49 ns.
+check wakeup_clean {
+    set figures [wakeup_case clean]
+    set names {core_wake_ns core_rewake_short_ns core_rewake_long_ns core_rewake_ns
+        core_wake_final_mv core_wake_ac_mv core_wake_ac_gap_pct core_wake_peaks_ns}
+    if {[join [dict keys $figures]] ne [join $names]} {
+        error "figures are [dict keys $figures]"
+    }
+    set half [expr {$::carrier_period / 2.0}]
+    expect_near core_wake_ns [dict get $figures core_wake_ns] [expr {2.0 * log(20.0)}] $half
+    expect_near core_rewake_short_ns [dict get $figures core_rewake_short_ns] \
+        [expr {1.5 * log(10.0)}] $half
+    expect_near core_rewake_long_ns [dict get $figures core_rewake_long_ns] \
+        [expr {2.5 * log(20.0)}] $half
+    expect_near core_rewake_ns [dict get $figures core_rewake_ns] \
+        [dict get $figures core_rewake_long_ns] 0
+
+    # the final 3 mV against 0.02 V times 0.15 of the .ac phasor
+    expect_near core_wake_final_mv [dict get $figures core_wake_final_mv] 3.0 0.002
+    expect_near core_wake_ac_mv [dict get $figures core_wake_ac_mv] 3.0 1e-9
+    expect_near core_wake_ac_gap_pct [dict get $figures core_wake_ac_gap_pct] 0.0 0.07
+    expect_near core_wake_peaks_ns [dict get $figures core_wake_peaks_ns] 6.0 0
+}
+
+foreach {test case expected} {
+    restart_short_worse short_worse {
+        core_rewake_short_ns {2.5 * log(20.0)} {$carrier_period / 2.0}
+        core_rewake_long_ns {1.0 * log(20.0)} {$carrier_period / 2.0}
+        core_rewake_ns {2.5 * log(20.0)} {$carrier_period / 2.0}}
+    restart_long_worse clean {
+        core_rewake_ns {2.5 * log(20.0)} {$carrier_period / 2.0}}
+    overshoot overshoot {
+        core_wake_ns 10.0 {$carrier_period}}
+    band_past_limit band_past {
+        core_wake_ns 5.0 {$carrier_period}}
+    band_inside_limit band_inside {
+        core_wake_ns 0.0 0}
+} {
+    check wakeup_$test [list wakeup_expect $case $expected]
+}
+
+# the overshoot from 4 to 12 ns leaves the 5 % band at 4 + 8 * 0.15 / 0.2 = 10 ns,
+# after the rise has entered it at 4 * 0.95 / 1.2 = 3.17 ns, so the rise alone
+# would read short
+
+foreach {test case pattern} {
+    never_settles never "*never settled*"
+    restart_never_comes no_restart "*restart_long envelope settles at*off the .ac phasor*"
+    off_grid off_grid "*not a whole number*"
+    garbled garbled "*not a finite number*"
+    no_peaks no_peaks "*no peaks_ns*"
+    missing_record missing "*cannot read*"
+} {
+    check wakeup_$test [list expect_error [list wakeup_case $case] $pattern]
+}
+
+check wakeup_script_fails_on_garbled {
+    expect_script_fails envelope.tcl [file join $cases garbled]
+}
+
+check wakeup_script_prints_figures {
+    expect_script_first_line envelope.tcl [file join $cases clean] \
+        [format "core_wake_ns = %.6g" [dict get [wakeup_case clean] core_wake_ns]]
+}
