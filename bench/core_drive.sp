@@ -31,8 +31,10 @@ vbufq buf_q 0 0.6
 
 * in_ip and in_qp through 50 ohm with Q 90 degrees behind I, in_in and in_qn in
 * 50 ohm; 20 mV for .tran keeps the core linear, as its .ac phasors assume
-vdrivei drive_i 0 dc 0 ac 1 0 sin(0 0.02 5.4g 0 0 0)
-vdriveq drive_q 0 dc 0 ac 1 -90 sin(0 0.02 5.4g 0 0 -90)
+.param drive_amplitude = 0.02
+.csparam drive_v = {drive_amplitude}
+vdrivei drive_i 0 dc 0 ac 1 0 sin(0 {drive_amplitude} 5.4g 0 0 0)
+vdriveq drive_q 0 dc 0 ac 1 -90 sin(0 {drive_amplitude} 5.4g 0 0 -90)
 rdrivei drive_i in_ip 50
 rdriveq drive_q in_qp 50
 rtermi in_in 0 50

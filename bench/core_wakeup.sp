@@ -11,6 +11,7 @@ shell rm -f core_wakeup_ac.txt core_wakeup.txt
 op
 let vdd_v = v(supply)
 echo "vdd_v $&vdd_v" > core_wakeup_ac.txt
+echo "drive_v $&drive_v" >> core_wakeup_ac.txt
 ac lin 1 5.4e9 5.4e9
 let ac_gain = abs(v(out_p) - v(out_n))
 echo "ac_gain $&ac_gain" >> core_wakeup_ac.txt
@@ -18,8 +19,6 @@ echo "ac_gain $&ac_gain" >> core_wakeup_ac.txt
 * 20 points a carrier period from power-down
 tran 9.259259259p 237n 0 9.259259259p
 let out_v = v(out_p) - v(out_n)
-meas tran drive_v max v(drive_i)
-echo "drive_v $&drive_v" >> core_wakeup_ac.txt
 
 * second opinion on the cold start: the envelope from the peaks of each period,
 * settled where the Tcl measure settles it

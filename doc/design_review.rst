@@ -138,7 +138,9 @@ the cell or bench that will cover it, and signoff/pending lists it.
        small the same fault gives 33 %.
      - serious
      - The wakeup bench and the buffer-tail fault run with b2_sel = b3_sel = 0.
-     - wakeup bench and the buffer-tail fault (not built)
+     - core_wake and core_rewake on the core_wakeup bench (both vectors small) at
+       every corner; the modulator's wakeup bench and the buffer-tail fault on it (not
+       built)
    * - D1
      - Benches held the current and the trim range with flat ideal bias, so a core
        drawing 8.5 mA passed an 11 mA row that the measured reference rise takes to
@@ -403,9 +405,9 @@ the cell or bench that will cover it, and signoff/pending lists it.
    * - W5
      - nmos feed switches for vcm have 0.11 V of gate drive.
      - serious
-     - pmos feed switches for vcm and nmos for vquad, in the levels bench until the core
-       has its own.
-     - level_settle at every corner
+     - pmos feed switches for vcm in vga_ota, and nmos for vquad in switch_quad and
+       summing_tia.
+     - level_settle at every corner; core_wake and core_rewake at every corner
    * - W6
      - A level driver's output pmos was one wide off device in power-down.
      - serious
@@ -517,3 +519,25 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - None needed: the ladder's wake-up row allows 30 ns, and b2 and b3 come within
        1 % in at most 21.3 ns on the ladder bench.
      - ladder_wake and ladder_path_settle at every corner
+   * - F29
+     - The eight feed switches of the wake window sit on the OTA gates, the quad
+       channels and the summing nodes, and cost 0.068 to 0.077 dB of the core's gain
+       over the seven corners (core_states before and after, signoff sim). The
+       ratio moved by at most 0.004 % and neither EVM by more than 0.0003 points.
+     - minor
+     - Accepted: within the 0.1 dB allowed for them. They keep the sizes that the
+       levels bench had (4 um pmos, 2 um nmos); smaller switches were not tried.
+     - core_states rows at every corner; the before and after table in
+       doc/modulator_core.md
+   * - F30
+     - The .tran record of the core reads 1.7 to 2.0 % below the .ac phasor of the same
+       state at every corner with a step of a twentieth of a carrier period; at tt_27
+       it is -2.1 % at 20 mV and -2.0 % at 10 mV of drive, and -0.4 % with a fortieth
+       (plain ngspice). It is the step, not compression, and the symbols bench of the
+       whole modulator will see it too.
+     - minor
+     - None for the wake-up rows, whose band is taken about the record's own final
+       value. The envelope measure stops if any segment is more than 5 % from the
+       phasor.
+     - core_wake_ac_gap_pct printed at every corner; evm_record_gap on the symbols
+       bench (not built)

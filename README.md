@@ -64,6 +64,11 @@ bias reference and both drivers (doc/modulator_core.md). Its states bench is a
 corner's level code from trim/levels.csv and measures the 16 states with bench/evm.tcl.
 `make levels` writes trim/levels.csv again from the core_sweep bench at every corner,
 which takes about 20 minutes. Run it after you change a cell of the core.
+The core's wake-up bench, `tclsh bench/core.tcl wakeup`, runs bench/core_wakeup.sp from
+power-down with both vectors small, powers the core down for 5 ns and for 20 ns, and
+bench/envelope.tcl measures when the output envelope is within 5 % for good after each
+enable (doc/modulator_core.md). The feed switches that the wake window closes are in
+vga_ota, switch_quad and summing_tia.
 The control path, trim_ladder and class_ab_buffer, sets b2 and b3 (doc/control.md). The
 buffer bench, bench/buffer.sp, runs one buffer on the bias reference into one steering
 replica, and the ladder bench, bench/ladder.sp, runs the ladder into both buffers and
@@ -139,10 +144,10 @@ the vga_ota, levels, buffer and ladder benches in plain ngspice at the four cros
 passives against transistors (tests/crossing.tcl) and holds them to the benches' rows
 that hold at every corner. A crossing that misses is a listed miss in signoff/pending.
 
-The core's states bench takes 17 s a run, so its crossings are left out of CI. You run
-them with `make core-crossings`, and the low-supply ones with
-`signoff sim signoff/modulator.toml core_states --corner ss_m40 --at vdd=1.08` (and
-ff_125).
+The core's states bench takes 17 s a run and its wake-up bench about 3 minutes, so their
+crossings are left out of CI. You run both with `make core-crossings`, and the low-supply
+states with `signoff sim signoff/modulator.toml core_states --corner ss_m40 --at vdd=1.08`
+(and ff_125). The wake-up bench's low-supply rows are in CI.
 
 ## Studies
 

@@ -73,10 +73,12 @@ window the copy and the output stage agree to within the driver's offset.
 
 bench/levels.sp holds bias_reference, both drivers and two real vga_ota cells in the
 small state with their pads in 50 ohm. vcm reaches the OTA gates through the OTAs' own
-1.92 kohm feeds, each shorted by a 4 um pmos while the window is open. vquad drives four
-2 kohm rppd feeds into the OTA output capacitors and two more into 2 pF stand-ins for the
-TIA inputs, whose far side rises from 0 V to 0.6 V in 5 ns at each enable; each feed is
-shorted by a 2 um nmos while the window is open. The drivers have their own supply
+1.92 kohm feeds, each shorted by a 4 um pmos inside vga_ota while the window is open. vquad
+drives four 2 kohm rppd feeds into the OTA output capacitors and two more into 2 pF
+stand-ins for the TIA inputs, whose far side rises from 0 V to 0.6 V in 5 ns at each
+enable; each feed is shorted by a 2 um nmos while the window is open. These six feeds and
+their switches are bench stand-ins for the ones that switch_quad and summing_tia hold, and
+the whole core is run from power-down on the core_wakeup bench (doc/modulator_core.md). The drivers have their own supply
 ammeter and each output has one.
 
 The transient is 320 ns: en rises at 2 ns, is low for 5 ns at 100 ns and for 20 ns at

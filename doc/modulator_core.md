@@ -37,7 +37,10 @@ summing nodes. b low turns on the straight pair (in_p to sum_p, in_n to sum_n) a
 the crossed pair. The straight gates are driven from b through one inverter and the
 crossed gates through two, so that the quad loads b with one small gate. The channels are
 fed from vquad (0.25 V) through 2 kohm of rppd on the OTA side, and the summing nodes
-through 2 kohm inside the TIA, so no switch carries DC current.
+through 2 kohm inside the TIA, so no switch carries DC current. While the bias
+reference's wake window is open, a 2/0.13 um nmos across each feed, gated by wake,
+shorts it, so the OTA output capacitors charge at the vquad driver's rate. The TIA holds
+the same switches on its two feeds, and vga_ota holds pmos ones on its input feeds.
 
 The plan sized the switches at 40 um for at most 36 ohm at ss_m40 and 1.08 V. On the core,
 the switches' capacitance costs more than their resistance: 20 um switches give 0.65 dB
@@ -216,6 +219,152 @@ Both EVM rows hold in every sample with more than 1 point to spare. The ratio sp
 0.46 % sigma, a little over the 0.4 % of the EVM budget (finding F17), and its least
 sample (2.644) sits at the edge of the budget's window of 2.64 to 2.72. The supply current
 spreads by 3.7 % sigma (finding F24).
+
+## Wake-up
+
+### core_wakeup
+
+`tclsh bench/core.tcl wakeup` is a second `command` bench on modulator_core. It writes a
+deck from bench/core_wakeup.sp and the same drive circuit as core_states, whose en, b2
+and b3 sources hold their levels for .op and .ac and carry a time course for .tran. en
+rises at 2 ns from power-down, falls at 72 ns for 5 ns and at 147 ns for 20 ns, and the
+run ends at 237 ns, so each of the three segments lasts 70 ns. b2 and b3 step to the
+corner's level from trim/levels.csv at each rise of en and to 0 V at each fall, as the
+buffers will pull them. b0 = b1 = 0 and b2_sel = b3_sel = 0, so both vectors are small,
+the only state whose envelope depends on b2, b3 and the steering replicas (review S3).
+in_ip and in_qp are driven at 5.4 GHz through 50 ohm from the start of the run, 20 mV in
+amplitude with Q 90 degrees behind I, and in_in and in_qn are terminated in 50 ohm.
+
+The transient runs with a step of at most a twentieth of a carrier period, and ngspice's
+linearize writes the differential output on that grid. bench/envelope.tcl takes the
+amplitude of each whole carrier period from a one-bin DFT of its 20 points, splits the
+record at the edges of en as the levels bench does, and in each segment takes the final
+value as the mean of its last 20 periods. The settle time is the end of the last period
+whose amplitude is outside 5 % of that value, counted from the half-vdd rise of en.
+
+The measure stops with an error where a settle time would mean nothing:
+
+- the last 20 periods of a segment spread by more than 1 % of their mean, so the
+  envelope has no final value yet;
+- a segment's final value is more than 5 % from the .ac phasor of the same state, which
+  the deck takes before the transient, so a core that never restarts, or settles on
+  another operating point, has no settle time;
+- a segment holds fewer than 40 whole periods, the record is not on a grid of a whole
+  number of points a period, or a line or figure is missing or unreadable.
+
+| Figure | Meaning |
+|---|---|
+| core_wake_ns | from en rising after power-down to the envelope within 5 % for good |
+| core_rewake_short_ns, core_rewake_long_ns | the same after 5 ns and after 20 ns of power-down |
+| core_rewake_ns | the worse of the two restarts |
+| core_wake_final_mv | final amplitude of the cold segment |
+| core_wake_ac_mv | the .ac phasor of the state times the drive amplitude |
+| core_wake_ac_gap_pct | the cold final value against it |
+| core_wake_peaks_ns | core_wake_ns from the peaks of each period, measured in the deck (second opinion) |
+
+| Row | Figure | Limit |
+|---|---|---|
+| core_wake | core_wake_ns at the seven corners | at most 40 ns |
+| core_rewake | core_rewake_ns at the seven corners | at most 40 ns |
+| core_wake_low_supply | core_wake_ns at ss_m40 and ff_125 with vdd at 1.08 V | at most 40 ns |
+| core_rewake_low_supply | core_rewake_ns at the same two | at most 40 ns |
+
+The 40 ns is the output envelope's line of the wake-up table, which leaves 10 ns of the
+specification's 50 ns for the buffers' part of b2 and b3 on the whole modulator.
+
+### Corner table
+
+From `signoff sim signoff/modulator.toml core_wakeup` on the schematics of commit d04b327,
+with `--corner` naming all seven corners, which also ran the low-supply rows at every
+corner at 1.08 V.
+
+| Corner | Cold (ns) | After 5 ns (ns) | After 20 ns (ns) | Final (mV) | Against .ac | Peaks (ns) |
+|---|---|---|---|---|---|---|
+| tt_27 | 25.4 | 20.0 | 20.9 | 3.673 | -1.76 % | 25.4 |
+| tt_m40 | 25.0 | 22.8 | 20.0 | 3.878 | -1.79 % | 25.0 |
+| tt_125 | 27.2 | 23.1 | 25.0 | 3.012 | -1.73 % | 27.2 |
+| ff_m40 | 19.6 | 18.9 | 16.5 | 4.294 | -1.71 % | 19.6 |
+| ff_125 | 22.6 | 20.9 | 22.2 | 3.321 | -1.65 % | 22.6 |
+| ss_m40 | 31.1 | 27.0 | 28.0 | 3.676 | -1.86 % | 31.1 |
+| ss_125 | 33.1 | 26.1 | 28.5 | 2.803 | -1.81 % | 33.3 |
+| row | at most 40 | at most 40 | at most 40 | | | |
+
+| Corner at 1.08 V | Cold (ns) | After 5 ns (ns) | After 20 ns (ns) | Final (mV) |
+|---|---|---|---|---|
+| tt_27 | 28.1 | 20.9 | 23.0 | 3.012 |
+| tt_m40 | 28.0 | 20.9 | 21.7 | 3.127 |
+| tt_125 | 29.4 | 24.1 | 26.3 | 2.489 |
+| ff_m40 | 22.0 | 16.8 | 18.1 | 3.565 |
+| ff_125 (row) | 23.9 | 21.5 | 22.8 | 2.811 |
+| ss_m40 (row) | 35.9 | 25.9 | 26.3 | 2.678 |
+| ss_125 | 36.1 | 27.0 | 30.5 | 2.248 |
+
+Every row holds at every corner it runs at. The worst is 33.1 ns at ss_125 at 1.2 V and
+35.9 ns at ss_m40 at 1.08 V, where the rows run; ss_125 at 1.08 V, which no row runs yet,
+takes 36.1 ns. The envelope reaches 10 % of its final value 13 to 22 ns after en at
+1.2 V (ff_m40 first, ss_125 last) and then settles in 7 to 11 ns, so the slow corners
+are slow because the reference and the tail lines are (findings F10 and R2 of the
+review of the reference redesign). Every restart settles faster than the cold start.
+At ss_m40 and 1.08 V the envelope undershoots after its first peak and creeps back by
+about 1 % between 50 and 70 ns, so the 70 ns segments are kept.
+
+### Second opinion
+
+The deck itself measures the cold start again without the DFT: ngspice's `meas`
+statements take the largest and least differential output in each carrier period, half
+their difference is the period's amplitude, and the same 5 % rule on the mean of the last
+20 periods gives core_wake_peaks_ns. At tt_27 both give 25.36 ns. Over the seven corners
+and the seven at 1.08 V they differ by at most one carrier period, 0.19 ns (for example
+33.14 against 33.32 ns at ss_125), within the 1 ns that the comparison allows. tests/test_wakeup.tcl checks the
+DFT itself on a case worked by hand: one period of 2 mV on 1 mV of DC reads 2 mV, not the
+peak-to-peak 4 mV.
+
+### The record against the .ac phasor
+
+The settled envelope reads 1.7 to 2.0 % below the .ac phasor of the same state at every
+corner. It does not come from compression: at tt_27 the gap is -2.1 % at 20 mV and
+-2.0 % at 10 mV of drive. With a step of a fortieth of a period it falls to -0.4 % (plain
+ngspice, tt_27, 10 mV, 72 ns), so it comes from the twentieth-of-a-period step. A uniform
+scale of the envelope does not move the settle time, because the band is taken about the
+record's own final value, and the measure's 5 % check on the gap keeps 3 points of margin.
+
+### Feed switches and the RF path
+
+The eight feed switches add capacitance to the OTA gates, the quad channels and the
+summing nodes. core_states before (commit 5bfce48) and after (commit d04b327), from
+`signoff sim signoff/modulator.toml core_states` at the seven corners:
+
+| Corner | Gain before (dB) | After (dB) | Change | Ratio before | After | Change | 8-PSK EVM change | 16-QAM EVM change |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | -5.587 | -5.658 | -0.071 dB | 2.6848 | 2.6848 | 0.000 % | +0.0001 | +0.0003 |
+| tt_m40 | -5.118 | -5.188 | -0.070 dB | 2.6835 | 2.6835 | 0.000 % | +0.0001 | +0.0002 |
+| tt_125 | -7.310 | -7.383 | -0.073 dB | 2.6863 | 2.6863 | 0.000 % | +0.0001 | +0.0003 |
+| ff_m40 | -4.218 | -4.286 | -0.068 dB | 2.6866 | 2.6866 | 0.000 % | +0.0000 | +0.0002 |
+| ff_125 | -6.502 | -6.572 | -0.070 dB | 2.6732 | 2.6732 | 0.000 % | -0.0001 | +0.0003 |
+| ss_m40 | -5.597 | -5.669 | -0.072 dB | 2.6805 | 2.6805 | 0.000 % | +0.0002 | +0.0001 |
+| ss_125 | -7.943 | -8.020 | -0.077 dB | 2.6836 | 2.6835 | -0.004 % | +0.0001 | +0.0003 |
+| allowed | | | 0.1 dB | | | 0.2 % | 0.1 point | 0.1 point |
+
+The switches cost 0.07 dB of gain at every corner, within the 0.1 dB allowed, and leave
+the ratio, both EVMs and the supply unchanged. vga_ota's own transconductance falls by
+0.3 % on its bench (tt_27 and ss_125), from the pmos switches on its gates.
+
+### Crossings
+
+`make core-crossings` runs the wake-up bench too, in plain ngspice with the corner
+libraries chosen on their own (run of 23 December 2026, commit d04b327, drive amplitude
+measured over the first 10 ns).
+
+| Case | Cold (ns) | After 5 ns (ns) | After 20 ns (ns) | Against .ac |
+|---|---|---|---|---|
+| mos_ss, res_bcs, cap_bcs, -40 C | 24.1 | 17.4 | 19.1 | -1.75 % |
+| mos_ss, res_bcs, cap_bcs, 125 C | 26.7 | 22.4 | 24.2 | -1.71 % |
+| mos_ff, res_wcs, cap_wcs, -40 C | 32.0 | 24.8 | 26.7 | -1.82 % |
+| mos_ff, res_wcs, cap_wcs, 125 C | 28.3 | 24.2 | 26.1 | -1.76 % |
+
+Every case holds 40 ns. Fast transistors with high rppd at -40 C are the slowest
+(32.0 ns), slower than any of the seven corners at 1.2 V but ss_m40 and ss_125; the
+cause was not run down.
 
 ## Crossings
 

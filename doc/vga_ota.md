@@ -12,7 +12,9 @@ until they are drawn. ota_array.md and ota_tails.md describe the two drawn subce
 ## Circuit
 
 The inputs reach the pair gates through 1 pF cap_cmim capacitors, and each gate is fed
-from vcm through 1.92 kohm of rppd (1.92 ns). The eight units and the two states are those
+from vcm through 1.92 kohm of rppd (1.92 ns). While the bias reference's wake window is
+open, a 4/0.13 um pmos across each feed, gated by wakeb, shorts it, so the input
+capacitors charge at the level driver's rate (doc/level_driver.md). The eight units and the two states are those
 of ota_array and ota_tails: the large state drives all eight units straight, and the small
 state gives 3 + f units, where f is the trim unit's net straight fraction. The ratio is
 8/(3 + f) to first order.
@@ -50,6 +52,7 @@ the buffer's 0.1 to 1.1 V tracking range.
 | b2_sel | 1 large, 0 small (1.2 V CMOS) |
 | b2, vref | trim level and reference level from the ladder and buffer |
 | en | 1 enables the cell |
+| wakeb | low while the wake window is open, shorting the input feeds |
 | vcm | input common-mode level from the bias reference |
 | tail | 200 uA sourced into the tail diode of ota_tails (tail_i or tail_q) |
 | steer | 200 uA sunk from the replica's pmos diode (steer_i or steer_q) |
