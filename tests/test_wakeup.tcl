@@ -78,9 +78,17 @@ foreach {test case expected} {
         core_wake_ns 5.0 {$carrier_period}}
     band_inside_limit band_inside {
         core_wake_ns 0.0 0}
+    row_past_limit limit_past {
+        core_wake_ns 40.3 {$carrier_period / 2.0}}
+    row_inside_limit limit_inside {
+        core_wake_ns 39.7 {$carrier_period / 2.0}}
 } {
     check wakeup_$test [list wakeup_expect $case $expected]
 }
+
+# the limit cases rise straight from zero at en to 0.95 of final at 40.3 and
+# 39.7 ns, so within half a period the figure lies on the far side of the
+# core_wake row's 40 ns that signoff holds it to
 
 # the overshoot from 4 to 12 ns leaves the 5 % band at 4 + 8 * 0.15 / 0.2 = 10 ns,
 # after the rise has entered it at 4 * 0.95 / 1.2 = 3.17 ns, so the rise alone

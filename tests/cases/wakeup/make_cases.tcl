@@ -6,10 +6,17 @@ set period [expr {1.0 / 5.4}]
 set vdd 1.2
 
 # en rises at 1, 26 and 66 ns and falls at 21 and 46 ns, on 0.1 ns edges, so the
-# power-downs last 5 and 20 ns; each segment starts at the half-vdd crossing
-set edges {0 0 1 0 1.1 1.2 21 1.2 21.1 0 26 0 26.1 1.2 46 1.2 46.1 0 66 0 66.1 1.2}
-set starts {1.05 26.05 66.05}
-set stops {21.01 46.01 86.0}
+# power-downs last 5 and 20 ns; each segment starts at the half-vdd crossing and
+# ends where en leaves 0.9 of vdd
+set short_timing {
+    {0 0 1 0 1.1 1.2 21 1.2 21.1 0 26 0 26.1 1.2 46 1.2 46.1 0 66 0 66.1 1.2}
+    {1.05 26.05 66.05} {21.01 46.01 86.0} 86.0}
+
+# the same with a cold segment of 60 ns, for cases near the 40 ns row
+set long_timing {
+    {0 0 1 0 1.1 1.2 61 1.2 61.1 0 66 0 66.1 1.2 86 1.2 86.1 0 106 0 106.1 1.2}
+    {1.05 66.05 106.05} {61.01 86.01 126.0} 126.0}
+lassign $short_timing edges starts stops length
 
 # Evaluate a piecewise-linear list of time and value pairs, held past both ends
 proc pwl {points time} {
@@ -52,7 +59,7 @@ proc envelope_at {shapes time} {
 # Write a case: the settled figures and a record of points a period, with a DC
 # offset of 0.5 mV that the one-bin DFT must reject
 proc write_case {name shapes {points 4} {operating {}}} {
-    global here pi period vdd edges
+    global here pi period vdd edges length
     set folder [file join $here $name]
     file delete -force $folder
     file mkdir $folder
@@ -68,7 +75,7 @@ proc write_case {name shapes {points 4} {operating {}}} {
     set step [expr {$period / $points}]
     set handle [open [file join $folder core_wakeup.txt] w]
     puts $handle " time en_v out_v"
-    for {set index 0} {$index * $step <= 86.0} {incr index} {
+    for {set index 0} {$index * $step <= $length} {incr index} {
         set time [expr {$index * $step}]
         set amplitude [envelope_at $shapes $time]
         set out [expr {0.5 + $amplitude * sin(2.0 * $pi * $time / $period)}]
@@ -124,3 +131,9 @@ write_case no_peaks $clean 4 {vdd_v 1.2 ac_gain 0.15 drive_v 0.02}
 # no record
 write_case missing $clean
 file delete [file join $here missing core_wakeup.txt]
+
+# cold envelopes rising straight to 0.95 of final at 40.3 and at 39.7 ns, just past
+# and just inside the core_wake row
+lassign $long_timing edges starts stops length
+write_case limit_past [lreplace $clean 0 0 [list piecewise [list 0 0 [expr {40.3 / 0.95}] 3.0]]]
+write_case limit_inside [lreplace $clean 0 0 [list piecewise [list 0 0 [expr {39.7 / 0.95}] 3.0]]]
