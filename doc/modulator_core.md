@@ -274,19 +274,20 @@ specification's 50 ns for the buffers' part of b2 and b3 on the whole modulator.
 
 ### Corner table
 
-From `signoff sim signoff/modulator.toml core_wakeup` on the schematics of commit d04b327,
+From `signoff sim signoff/modulator.toml core_wakeup` on the schematics of commit a2f6cbc,
 with `--corner` naming all seven corners, which also ran the low-supply rows at every
-corner at 1.08 V.
+corner at 1.08 V. The settle times are the same as those of commit d04b327, the first
+run of the bench.
 
 | Corner | Cold (ns) | After 5 ns (ns) | After 20 ns (ns) | Final (mV) | Against .ac | Peaks (ns) |
 |---|---|---|---|---|---|---|
-| tt_27 | 25.4 | 20.0 | 20.9 | 3.673 | -1.76 % | 25.4 |
-| tt_m40 | 25.0 | 22.8 | 20.0 | 3.878 | -1.79 % | 25.0 |
-| tt_125 | 27.2 | 23.1 | 25.0 | 3.012 | -1.73 % | 27.2 |
-| ff_m40 | 19.6 | 18.9 | 16.5 | 4.294 | -1.71 % | 19.6 |
-| ff_125 | 22.6 | 20.9 | 22.2 | 3.321 | -1.65 % | 22.6 |
-| ss_m40 | 31.1 | 27.0 | 28.0 | 3.676 | -1.86 % | 31.1 |
-| ss_125 | 33.1 | 26.1 | 28.5 | 2.803 | -1.81 % | 33.3 |
+| tt_27 | 25.4 | 20.0 | 20.9 | 3.673 | -2.14 % | 25.4 |
+| tt_m40 | 25.0 | 22.8 | 20.0 | 3.878 | -2.17 % | 25.0 |
+| tt_125 | 27.2 | 23.1 | 25.0 | 3.012 | -2.11 % | 27.2 |
+| ff_m40 | 19.6 | 18.9 | 16.5 | 4.294 | -2.09 % | 19.6 |
+| ff_125 | 22.6 | 20.9 | 22.2 | 3.321 | -2.03 % | 22.6 |
+| ss_m40 | 31.1 | 27.0 | 28.0 | 3.676 | -2.24 % | 31.1 |
+| ss_125 | 33.1 | 26.1 | 28.5 | 2.803 | -2.19 % | 33.3 |
 | row | at most 40 | at most 40 | at most 40 | | | |
 
 | Corner at 1.08 V | Cold (ns) | After 5 ns (ns) | After 20 ns (ns) | Final (mV) |
@@ -321,12 +322,13 @@ peak-to-peak 4 mV.
 
 ### The record against the .ac phasor
 
-The settled envelope reads 1.7 to 2.0 % below the .ac phasor of the same state at every
-corner. It does not come from compression: at tt_27 the gap is -2.1 % at 20 mV and
+The settled envelope reads 2.0 to 2.4 % below the .ac phasor of the same state at every
+corner and at 1.08 V. It does not come from compression: at tt_27 the gap is -2.1 % at 20 mV and
 -2.0 % at 10 mV of drive. With a step of a fortieth of a period it falls to -0.4 % (plain
 ngspice, tt_27, 10 mV, 72 ns), so it comes from the twentieth-of-a-period step. A uniform
 scale of the envelope does not move the settle time, because the band is taken about the
-record's own final value, and the measure's 5 % check on the gap keeps 3 points of margin.
+record's own final value, and the measure's 5 % check on the gap keeps 2.6 points of
+margin.
 
 ### Feed switches and the RF path
 
@@ -352,15 +354,14 @@ the ratio, both EVMs and the supply unchanged. vga_ota's own transconductance fa
 ### Crossings
 
 `make core-crossings` runs the wake-up bench too, in plain ngspice with the corner
-libraries chosen on their own (run of 23 December 2026, commit d04b327, drive amplitude
-measured over the first 10 ns).
+libraries chosen on their own (run of 23 December 2026, commit a2f6cbc).
 
 | Case | Cold (ns) | After 5 ns (ns) | After 20 ns (ns) | Against .ac |
 |---|---|---|---|---|
-| mos_ss, res_bcs, cap_bcs, -40 C | 24.1 | 17.4 | 19.1 | -1.75 % |
-| mos_ss, res_bcs, cap_bcs, 125 C | 26.7 | 22.4 | 24.2 | -1.71 % |
-| mos_ff, res_wcs, cap_wcs, -40 C | 32.0 | 24.8 | 26.7 | -1.82 % |
-| mos_ff, res_wcs, cap_wcs, 125 C | 28.3 | 24.2 | 26.1 | -1.76 % |
+| mos_ss, res_bcs, cap_bcs, -40 C | 24.1 | 17.4 | 19.1 | -2.13 % |
+| mos_ss, res_bcs, cap_bcs, 125 C | 26.7 | 22.4 | 24.2 | -2.09 % |
+| mos_ff, res_wcs, cap_wcs, -40 C | 32.0 | 24.8 | 26.7 | -2.20 % |
+| mos_ff, res_wcs, cap_wcs, 125 C | 28.3 | 24.2 | 26.1 | -2.14 % |
 
 Every case holds 40 ns. Fast transistors with high rppd at -40 C are the slowest
 (32.0 ns), slower than any of the seven corners at 1.2 V but ss_m40 and ss_125; the
