@@ -36,6 +36,12 @@ check wakeup_amplitude_one_period {
     expect_near end [lindex $periods 0 1] $carrier_period 1e-12
 }
 
+check wakeup_uneven_step {
+    set step [expr {$carrier_period / 4.0}]
+    set times [list 0.0 $step [expr {2.0 * $step}] [expr {3.5 * $step}] [expr {4.0 * $step}]]
+    expect_error {envelope::amplitudes $times {0 1 0 -1 0} $carrier_period} "*step at*"
+}
+
 # Every envelope in the clean case is A*(1 - k*exp(-t/tau)) from the half-vdd
 # crossing of en, so it enters the 5 % band at tau*ln(20*k). Each period's
 # amplitude is the envelope near the period's middle and the settle time is
