@@ -8,15 +8,15 @@ vsupply supply 0 {vdd}
 vammeter supply core 0
 
 * en and the small level are steady for .op and .ac; in .tran en rises at 2 ns, is
-* low for 5 ns at 72 ns and for 20 ns at 147 ns, and b2 and b3 follow it, because
+* low for 5 ns at 62 ns and for 20 ns at 117 ns, and b2 and b3 follow it, because
 * the buffers pull them to vss in power-down
 .param small_level = {vdd*(5/24 + (level_code - 7.5)/60)}
-ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 72n {vdd} 72.1n 0 77n 0 77.1n {vdd}
-+ 147n {vdd} 147.1n 0 167n 0 167.1n {vdd})
-vb2 b2 0 dc {small_level} pwl(0 0 2n 0 2.1n {small_level} 72n {small_level} 72.1n 0
-+ 77n 0 77.1n {small_level} 147n {small_level} 147.1n 0 167n 0 167.1n {small_level})
-vb3 b3 0 dc {small_level} pwl(0 0 2n 0 2.1n {small_level} 72n {small_level} 72.1n 0
-+ 77n 0 77.1n {small_level} 147n {small_level} 147.1n 0 167n 0 167.1n {small_level})
+ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 62n {vdd} 62.1n 0 67n 0 67.1n {vdd}
++ 117n {vdd} 117.1n 0 137n 0 137.1n {vdd})
+vb2 b2 0 dc {small_level} pwl(0 0 2n 0 2.1n {small_level} 62n {small_level} 62.1n 0
++ 67n 0 67.1n {small_level} 117n {small_level} 117.1n 0 137n 0 137.1n {small_level})
+vb3 b3 0 dc {small_level} pwl(0 0 2n 0 2.1n {small_level} 62n {small_level} 62.1n 0
++ 67n 0 67.1n {small_level} 117n {small_level} 117.1n 0 137n 0 137.1n {small_level})
 
 * control bits; vref follows vdd as the ladder's will
 vb0 b0 0 0

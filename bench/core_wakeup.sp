@@ -17,7 +17,7 @@ let ac_gain = abs(v(out_p) - v(out_n))
 echo "ac_gain $&ac_gain" >> core_wakeup_ac.txt
 
 * 20 points a carrier period from power-down
-tran 9.259259259p 237n 0 9.259259259p
+tran 9.259259259p 187n 0 9.259259259p
 let out_v = v(out_p) - v(out_n)
 
 * second opinion on the cold start: the envelope from the peaks of each period,
