@@ -530,7 +530,7 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - core_states rows at every corner; the before and after table in
        doc/modulator_core.md
    * - F30
-     - The .tran record of the core reads 2.0 to 2.4 % below the .ac phasor of the same
+     - The .tran record of the core reads 2.0 to 2.9 % below the .ac phasor of the same
        state at every corner with a step of a twentieth of a carrier period; at tt_27
        it is -2.1 % at 20 mV and -2.0 % at 10 mV of drive, and -0.4 % with a fortieth
        (plain ngspice). It is the step, not compression, and the symbols bench of the

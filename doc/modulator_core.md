@@ -227,8 +227,8 @@ spreads by 3.7 % sigma (finding F24).
 `tclsh bench/core.tcl wakeup` is a second `command` bench on modulator_core. It writes a
 deck from bench/core_wakeup.sp and the same drive circuit as core_states, whose en, b2
 and b3 sources hold their levels for .op and .ac and carry a time course for .tran. en
-rises at 2 ns from power-down, falls at 72 ns for 5 ns and at 147 ns for 20 ns, and the
-run ends at 237 ns, so each of the three segments lasts 70 ns. b2 and b3 step to the
+rises at 2 ns from power-down, falls at 62 ns for 5 ns and at 117 ns for 20 ns, and the
+run ends at 187 ns, so the cold segment lasts 60 ns and each restart 50 ns. b2 and b3 step to the
 corner's level from trim/levels.csv at each rise of en and to 0 V at each fall, as the
 buffers will pull them. b0 = b1 = 0 and b2_sel = b3_sel = 0, so both vectors are small,
 the only state whose envelope depends on b2, b3 and the steering replicas (review S3).
@@ -274,40 +274,43 @@ specification's 50 ns for the buffers' part of b2 and b3 on the whole modulator.
 
 ### Corner table
 
-From `signoff sim signoff/modulator.toml core_wakeup` on the schematics of commit a2f6cbc,
+From `signoff sim signoff/modulator.toml core_wakeup` on the schematics of commit 62db443,
 with `--corner` naming all seven corners, which also ran the low-supply rows at every
-corner at 1.08 V. The settle times are the same as those of commit d04b327, the first
-run of the bench.
+corner at 1.08 V.
 
 | Corner | Cold (ns) | After 5 ns (ns) | After 20 ns (ns) | Final (mV) | Against .ac | Peaks (ns) |
 |---|---|---|---|---|---|---|
 | tt_27 | 25.4 | 20.0 | 20.9 | 3.673 | -2.14 % | 25.4 |
-| tt_m40 | 25.0 | 22.8 | 20.0 | 3.878 | -2.17 % | 25.0 |
+| tt_m40 | 25.0 | 22.8 | 20.0 | 3.878 | -2.16 % | 25.0 |
 | tt_125 | 27.2 | 23.1 | 25.0 | 3.012 | -2.11 % | 27.2 |
-| ff_m40 | 19.6 | 18.9 | 16.5 | 4.294 | -2.09 % | 19.6 |
-| ff_125 | 22.6 | 20.9 | 22.2 | 3.321 | -2.03 % | 22.6 |
-| ss_m40 | 31.1 | 27.0 | 28.0 | 3.676 | -2.24 % | 31.1 |
-| ss_125 | 33.1 | 26.1 | 28.5 | 2.803 | -2.19 % | 33.3 |
+| ff_m40 | 19.6 | 19.1 | 16.5 | 4.293 | -2.10 % | 19.6 |
+| ff_125 | 22.6 | 20.9 | 22.0 | 3.321 | -2.03 % | 22.6 |
+| ss_m40 | 31.1 | 27.0 | 28.7 | 3.673 | -2.31 % | 31.1 |
+| ss_125 | 33.1 | 26.1 | 28.5 | 2.799 | -2.33 % | 33.1 |
 | row | at most 40 | at most 40 | at most 40 | | | |
 
 | Corner at 1.08 V | Cold (ns) | After 5 ns (ns) | After 20 ns (ns) | Final (mV) |
 |---|---|---|---|---|
-| tt_27 | 28.1 | 20.9 | 23.0 | 3.012 |
-| tt_m40 | 28.0 | 20.9 | 21.7 | 3.127 |
+| tt_27 | 28.1 | 20.9 | 22.9 | 3.012 |
+| tt_m40 | 28.1 | 20.9 | 21.7 | 3.127 |
 | tt_125 | 29.4 | 24.1 | 26.3 | 2.489 |
 | ff_m40 | 22.0 | 16.8 | 18.1 | 3.565 |
 | ff_125 (row) | 23.9 | 21.5 | 22.8 | 2.811 |
-| ss_m40 (row) | 35.9 | 25.9 | 26.3 | 2.678 |
-| ss_125 | 36.1 | 27.0 | 30.5 | 2.248 |
+| ss_m40 (row) | 35.7 | 28.1 | 26.1 | 2.665 |
+| ss_125 | 36.1 | 27.0 | 30.4 | 2.244 |
 
 Every row holds at every corner it runs at. The worst is 33.1 ns at ss_125 at 1.2 V and
-35.9 ns at ss_m40 at 1.08 V, where the rows run; ss_125 at 1.08 V, which no row runs yet,
+35.7 ns at ss_m40 at 1.08 V, where the rows run; ss_125 at 1.08 V, which no row runs yet,
 takes 36.1 ns. The envelope reaches 10 % of its final value 13 to 22 ns after en at
 1.2 V (ff_m40 first, ss_125 last) and then settles in 7 to 11 ns, so the slow corners
 are slow because the reference and the tail lines are (findings F10 and R2 of the
 review of the reference redesign). Every restart settles faster than the cold start.
 At ss_m40 and 1.08 V the envelope undershoots after its first peak and creeps back by
-about 1 % between 50 and 70 ns, so the 70 ns segments are kept.
+about 1 % between 50 and 70 ns after en. The first version of the bench ran 70 ns
+segments (237 ns in all, commit a2f6cbc); against it the shorter run moves no cold
+figure by more than 0.2 ns and no restart by more than 2.2 ns (the short restart at
+ss_m40 and 1.08 V, 25.9 against 28.1 ns, whose cause was not run down), and it takes a
+fifth less time.
 
 ### Second opinion
 
@@ -316,18 +319,18 @@ statements take the largest and least differential output in each carrier period
 their difference is the period's amplitude, and the same 5 % rule on the mean of the last
 20 periods gives core_wake_peaks_ns. At tt_27 both give 25.36 ns. Over the seven corners
 and the seven at 1.08 V they differ by at most one carrier period, 0.19 ns (for example
-33.14 against 33.32 ns at ss_125), within the 1 ns that the comparison allows. tests/test_wakeup.tcl checks the
+22.02 against 21.84 ns at ff_m40 and 1.08 V), within the 1 ns that the comparison allows. tests/test_wakeup.tcl checks the
 DFT itself on a case worked by hand: one period of 2 mV on 1 mV of DC reads 2 mV, not the
 peak-to-peak 4 mV.
 
 ### The record against the .ac phasor
 
-The settled envelope reads 2.0 to 2.4 % below the .ac phasor of the same state at every
-corner and at 1.08 V. It does not come from compression: at tt_27 the gap is -2.1 % at 20 mV and
+The settled envelope reads 2.0 to 2.9 % below the .ac phasor of the same state at every
+corner and at 1.08 V, the most at ss_m40 and 1.08 V, where the envelope still creeps. It does not come from compression: at tt_27 the gap is -2.1 % at 20 mV and
 -2.0 % at 10 mV of drive. With a step of a fortieth of a period it falls to -0.4 % (plain
 ngspice, tt_27, 10 mV, 72 ns), so it comes from the twentieth-of-a-period step. A uniform
 scale of the envelope does not move the settle time, because the band is taken about the
-record's own final value, and the measure's 5 % check on the gap keeps 2.6 points of
+record's own final value, and the measure's 5 % check on the gap keeps 2.1 points of
 margin.
 
 ### Feed switches and the RF path
@@ -354,7 +357,7 @@ the ratio, both EVMs and the supply unchanged. vga_ota's own transconductance fa
 ### Crossings
 
 `make core-crossings` runs the wake-up bench too, in plain ngspice with the corner
-libraries chosen on their own (run of 23 December 2026, commit a2f6cbc).
+libraries chosen on their own (run of 23 December 2026, commit 62db443).
 
 | Case | Cold (ns) | After 5 ns (ns) | After 20 ns (ns) | Against .ac |
 |---|---|---|---|---|
