@@ -149,6 +149,38 @@ crossings are left out of CI. You run both with `make core-crossings`, and the l
 states with `signoff sim signoff/modulator.toml core_states --corner ss_m40 --at vdd=1.08`
 (and ff_125). The wake-up bench's low-supply rows are in CI.
 
+## CI time
+
+CI must end within 60 minutes on a machine of two cores. `bash .ci/run` on a clean clone
+of commit bf11b2e with an empty HOME, held to two cores with `taskset -c 0,1`, took
+2,731 s (45.5 min) and printed these step times. The bench lines are the CPU time of their
+run folders in that run, two of which run at once.
+
+| Step | Time on two cores |
+|---|---|
+| make (every layout, then `signoff run` on both configurations) | 2,329 s |
+| of which signoff's spec check of the modulator, as it prints it | 1,875 s |
+| of which signoff's faults, seven entries, as it prints it | 438 s |
+| make check (ring check and the test suite, serial) | 401 s |
+| total | 2,731 s |
+
+| Bench in the spec check | Runs | CPU time |
+|---|---|---|
+| core_wakeup | 9 (7 corners, 2 at 1.08 V) | 1,139 s, 127 s a run |
+| core_states | 47 (7 corners, 40 samples) | 962 s |
+| ota_tails | 47 | 378 s |
+| levels | 9 | 286 s |
+| ladder | 9 | 286 s |
+| bias | 7 | 275 s |
+| buffer | 7 | 199 s |
+| vga_ota | 9 | 156 s |
+| ota_array | 47 | 47 s |
+| buffer_offset | 40 | 11 s |
+
+The core's wake-up bench added about 590 s to the spec check. Its first version ran
+237 ns and took about 175 s a run; the 187 ns run of bf11b2e gives the same figures
+within 0.2 ns for the cold start (doc/modulator_core.md).
+
 ## Studies
 
 `make study` runs the plain-ngspice decks in bench/study at mos_tt 27 C, mos_ss -40 C

@@ -171,18 +171,19 @@ so it is not part of CI. No row reads core_sweep.
 
 ## Corner table
 
-From `signoff run signoff/modulator.toml` on the schematic (run of 23 December 2026),
-at the level code of each corner in trim/levels.csv.
+From `signoff run signoff/modulator.toml` on the schematic (the two-core CI run of
+23 December 2026 on a clean clone of commit bf11b2e, with the feed switches), at the level
+code of each corner in trim/levels.csv.
 
 | Corner | Code | b2, b3 (V) | Ratio | 8-PSK EVM (%) | 16-QAM EVM (%) | Gain (dB) | Supply (mA) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 7 | 0.240 | 2.685 | 3.60 | 3.48 | -5.59 | 8.57 |
-| tt_m40 | 7 | 0.240 | 2.683 | 3.59 | 3.50 | -5.12 | 8.19 |
-| tt_125 | 7 | 0.240 | 2.686 | 3.62 | 3.46 | -7.31 | 9.28 |
-| ff_m40 | 7 | 0.240 | 2.687 | 3.63 | 3.46 | -4.22 | 9.25 |
-| ff_125 | 8 | 0.260 | 2.673 | 3.46 | 3.62 | -6.50 | 10.51 |
-| ss_m40 | 7 | 0.240 | 2.680 | 3.56 | 3.53 | -5.60 | 7.30 |
-| ss_125 | 7 | 0.240 | 2.684 | 3.59 | 3.50 | -7.94 | 8.28 |
+| tt_27 | 7 | 0.240 | 2.685 | 3.60 | 3.48 | -5.66 | 8.57 |
+| tt_m40 | 7 | 0.240 | 2.683 | 3.59 | 3.50 | -5.19 | 8.19 |
+| tt_125 | 7 | 0.240 | 2.686 | 3.62 | 3.46 | -7.38 | 9.28 |
+| ff_m40 | 7 | 0.240 | 2.687 | 3.63 | 3.46 | -4.29 | 9.25 |
+| ff_125 | 8 | 0.260 | 2.673 | 3.46 | 3.62 | -6.57 | 10.51 |
+| ss_m40 | 7 | 0.240 | 2.680 | 3.56 | 3.53 | -5.67 | 7.30 |
+| ss_125 | 7 | 0.240 | 2.684 | 3.59 | 3.50 | -8.02 | 8.28 |
 
 Every row holds at every corner, and the gain is at least -10 dB on the schematic at
 every corner, which leaves 2 dB for layout and 2 dB more. The ratio moves little over the
@@ -203,22 +204,29 @@ seven corners. `bash .ci/run` on a clean clone held to two cores with taskset to
 
 ## Mismatch
 
-40 fixed-seed samples at tt_27, code 7, in the same run.
+40 fixed-seed samples at tt_27, code 7, in the same run. The sigma is that of the 40
+samples about their mean.
 
 | Figure | Least | Greatest | Sigma |
 |---|---|---|---|
-| ratio | 2.644 | 2.702 | 0.012 (0.46 %) |
-| ratio of I | 2.644 | 2.707 | 0.015 |
-| ratio of Q | 2.654 | 2.718 | 0.014 |
-| 8-PSK EVM (%) | 3.25 | 3.93 | 0.14 |
-| 16-QAM EVM (%) | 3.19 | 3.86 | 0.14 |
-| gain (dB) | -6.78 | -4.72 | 0.47 |
-| supply (mA) | 7.87 | 9.19 | 0.32 |
+| ratio | 2.647 | 2.701 | 0.013 (0.49 %) |
+| ratio of I | 2.647 | 2.726 | 0.017 |
+| ratio of Q | 2.648 | 2.719 | 0.015 |
+| 8-PSK EVM (%) | 3.33 | 4.02 | 0.15 |
+| 16-QAM EVM (%) | 3.22 | 3.77 | 0.14 |
+| gain (dB) | -6.63 | -4.55 | 0.49 |
+| supply (mA) | 7.92 | 9.32 | 0.33 |
 
-Both EVM rows hold in every sample with more than 1 point to spare. The ratio spreads by
-0.46 % sigma, a little over the 0.4 % of the EVM budget (finding F17), and its least
-sample (2.644) sits at the edge of the budget's window of 2.64 to 2.72. The supply current
-spreads by 3.7 % sigma (finding F24).
+Both EVM rows hold in every sample with about 1 point to spare. The ratio spreads by
+0.49 % sigma, over the 0.4 % of the EVM budget (finding F17), and its least sample
+(2.647) sits near the edge of the budget's window of 2.64 to 2.72. The supply current
+spreads by 3.8 % sigma (finding F24).
+
+The feed switches added eight devices, so each sample's draw is not the one it was
+before them. The run of commit 5bfce48 gave ratio sigma 0.46 %, 8-PSK EVM 3.25 to 3.93 %
+and 16-QAM EVM 3.19 to 3.86 % over its 40 samples. The spread is the same within what
+40 samples resolve, and the states rows at the corners, without mismatch, moved as the
+feed-switch table below shows.
 
 ## Wake-up
 
@@ -375,7 +383,9 @@ cause was not run down.
 Outside CI, at the corner's level code. The low-supply runs are
 `signoff sim signoff/modulator.toml core_states --corner ss_m40 --at vdd=1.08` (and
 ff_125), and the crossings of passives against transistors are `make core-crossings`
-(plain ngspice, bench/core_crossing.tcl), both of 23 December 2026.
+(plain ngspice, bench/core_crossing.tcl), both of 23 December 2026 on commit 5bfce48,
+before the feed switches, which cost 0.07 dB of gain at each of the seven corners. These
+cases were not run again with them.
 
 | Case | Code | Ratio | 8-PSK EVM (%) | 16-QAM EVM (%) | Gain (dB) | Supply (mA) |
 |---|---|---|---|---|---|---|
