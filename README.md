@@ -178,7 +178,7 @@ run folders in that run, two of which run at once.
 | buffer_offset | 40 | 11 s |
 
 The core's wake-up bench added about 590 s to the spec check. Its first version ran
-237 ns and took about 175 s a run; the 187 ns run of bf11b2e gives the same figures
+237 ns and took about 175 s a run; the 187 ns run of commit 62db443 gives the same figures
 within 0.2 ns for the cold start (doc/modulator_core.md).
 
 ## Studies
