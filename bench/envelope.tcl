@@ -112,8 +112,8 @@ proc envelope::figures {folder} {
     variable band
     set settled [phasor::named envelope [file join $folder core_wakeup_ac.txt] $operating]
     set vdd [dict get $settled vdd_v]
-    if {$vdd <= 0.0 || [dict get $settled drive_v] <= 0.0} {
-        error "envelope: $folder: vdd_v and drive_v must be positive"
+    if {$vdd <= 0.0 || [dict get $settled drive_v] <= 0.0 || [dict get $settled ac_gain] <= 0.0} {
+        error "envelope: $folder: vdd_v, drive_v and ac_gain must be positive"
     }
     set path [file join $folder core_wakeup.txt]
     set record [levels::record $path $columns]
@@ -133,14 +133,11 @@ proc envelope::figures {folder} {
     # hold every segment to the .ac phasor of the same state, so that a core that
     # never starts or settles elsewhere has no settle time
     set expected [expr {1e3 * [dict get $settled drive_v] * [dict get $settled ac_gain]}]
-    if {$expected <= 0.0} {
-        error "envelope: $folder: ac_gain must be positive"
-    }
     foreach segment {cold restart_short restart_long} {
-        set gap [expr {($finals($segment) - $expected) / $expected}]
-        if {abs($gap) > $band} {
+        set gaps($segment) [expr {($finals($segment) - $expected) / $expected}]
+        if {abs($gaps($segment)) > $band} {
             error [format "envelope: %s: the %s envelope settles at %.6g mV, %.3g %% off the .ac phasor's %.6g mV" \
-                $folder $segment $finals($segment) [expr {100.0 * $gap}] $expected]
+                $folder $segment $finals($segment) [expr {100.0 * $gaps($segment)}] $expected]
         }
     }
     set figures [dict create]
@@ -150,7 +147,7 @@ proc envelope::figures {folder} {
     dict set figures core_rewake_ns [expr {max($settles(restart_short), $settles(restart_long))}]
     dict set figures core_wake_final_mv $finals(cold)
     dict set figures core_wake_ac_mv $expected
-    dict set figures core_wake_ac_gap_pct [expr {100.0 * ($finals(cold) - $expected) / $expected}]
+    dict set figures core_wake_ac_gap_pct [expr {100.0 * $gaps(cold)}]
     dict set figures core_wake_peaks_ns [dict get $settled peaks_ns]
     return $figures
 }
