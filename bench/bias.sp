@@ -1,12 +1,14 @@
 Bias reference: reference current, outputs, level taps, start-up, restarts and power-down
 
 xdut vdd 0 en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift_in
-+ shift_qp shift_qn cm_tap quad_tap wake wakeb bias_reference
++ shift_qp shift_qn cm_tap quad_tap wake wakeb vssm bias_reference
 
-* supply through an ammeter; in the transient en rises at 2 ns, is low for 5 ns
-* at 60 ns and for 20 ns at 110 ns
+* supply through an ammeter, and the master diode's return through another, so
+* that the reference is read at the master line; in the transient en rises at
+* 2 ns, is low for 5 ns at 60 ns and for 20 ns at 110 ns
 vsupply supply 0 {vdd}
 vcell supply vdd 0
+vmaster vssm 0 0
 ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 60n {vdd} 60.1n 0 65n 0 65.1n {vdd}
 + 110n {vdd} 110.1n 0 130n 0 130.1n {vdd})
 
@@ -42,9 +44,11 @@ vshqn shift_qn 0 0.6
 .control
 set num_threads=1
 
-* enabled: the reference is the mean of the two buffer sinks, 1:1 with the master
+* enabled: the reference is the mean of the two buffer sinks, 1:1 with the master;
+* master_ua is the master diode's own current
 op
 let ref_ua = -(i(vbufi) + i(vbufq)) / 2 * 1e6
+let master_ua = i(vmaster) * 1e6
 let tail_i_ua = i(vmti) * 1e6
 let tail_q_ua = i(vmtq) * 1e6
 let tail_iq_pct = 100 * (i(vmti) / i(vmtq) - 1)
@@ -55,7 +59,7 @@ let unit_ua = -i(vp1) * 1e6
 let cm_tap_v = v(cm_tap)
 let quad_tap_v = v(quad_tap)
 let idd_ua = i(vcell) * 1e6
-print ref_ua tail_i_ua tail_q_ua tail_iq_pct steer_ua tia_ua shift_ua unit_ua cm_tap_v quad_tap_v idd_ua
+print ref_ua master_ua tail_i_ua tail_q_ua tail_iq_pct steer_ua tia_ua shift_ua unit_ua cm_tap_v quad_tap_v idd_ua
 
 * power-down: the cell's own supply current, and the sinks' leakage with vdd on
 * their drains, as a pull-up or a floating load leaves them in the block
@@ -92,7 +96,8 @@ let window_ns = (wake_end - 2n) * 1e9
 let start_ns = (t_start - 2n) * 1e9
 let settle_ns = (t_settle - 2n) * 1e9
 let tail_wake_ns = (t_unit - t_start) * 1e9
-print kick_ns window_ns start_ns settle_ns tail_wake_ns
+let tail_ready_ns = (t_unit - 2n) * 1e9
+print kick_ns window_ns start_ns settle_ns tail_wake_ns tail_ready_ns
 
 * each restart: a reference that is not back within 10 % at the end of its
 * segment counts as the whole segment, so the row fails instead of losing a figure

@@ -1,7 +1,7 @@
 Buffer: class-AB buffer on the bias reference, into one steering replica
 
 xbias supply 0 en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift_in
-+ shift_qp shift_qn cm_tap quad_tap wake wakeb bias_reference
++ shift_qp shift_qn cm_tap quad_tap wake wakeb 0 bias_reference
 xdut in out en buf_i buffer 0 class_ab_buffer
 xload out vref steer_i steer_s steer_c en supply 0 ota_steer
 cwire out 0 20f

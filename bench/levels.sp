@@ -1,7 +1,7 @@
 Levels: input and quad level drivers from power-down, restarts and static level
 
 xbias supply 0 en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift_in
-+ shift_qp shift_qn cm_tap quad_tap wake wakeb bias_reference
++ shift_qp shift_qn cm_tap quad_tap wake wakeb 0 bias_reference
 xcm drivers 0 en wakeb cm_tap cm_out level_driver_cm
 xquad drivers 0 en wakeb quad_tap quad_out level_driver_quad
 xotai pad_ip pad_in chan_ip chan_in 0 b2 vref en wakeb vcm tail_i steer_i shift_ip

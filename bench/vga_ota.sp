@@ -1,7 +1,7 @@
 VGA OTA: transconductance, trim levels, steering, levels and margins at 5.4 GHz
 
 xbias supply 0 en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift_in
-+ shift_qp shift_qn cm_tap quad_tap wake wakeb bias_reference
++ shift_qp shift_qn cm_tap quad_tap wake wakeb 0 bias_reference
 xcm supply 0 en wakeb cm_tap vcm level_driver_cm
 xdut in_p in_n out_p out_n b2_sel b2 vref en wakeb vcm tail_i steer_i shift_ip
 + shift_in vota 0 vga_ota

@@ -9,7 +9,7 @@
 
 * reference and levels
 xbias vdd vss en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift_in
-+ shift_qp shift_qn cm_tap quad_tap wake wakeb bias_reference
++ shift_qp shift_qn cm_tap quad_tap wake wakeb vss bias_reference
 xcm vdd vss en wakeb cm_tap vcm level_driver_cm
 xquad vdd vss en wakeb quad_tap vquad level_driver_quad
 

@@ -28,7 +28,7 @@ ven en 0 1.2
 
 * blocks
 xbias vdd_bias 0 en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift_in
-+ shift_qp shift_qn cm_tap quad_tap wake wakeb bias_reference
++ shift_qp shift_qn cm_tap quad_tap wake wakeb 0 bias_reference
 xcm vdd_drivers 0 en wakeb cm_tap vcm level_driver_cm
 xquad vdd_drivers 0 en wakeb quad_tap vquad level_driver_quad
 xotai in_ip in_in i_p i_n en b2 vref en wakeb vcm tail_i steer_i shift_ip shift_in
