@@ -296,10 +296,14 @@ the cell or bench that will cover it, and signoff/pending lists it.
        tt_125, ff_125 and ss_125 (signoff run, schematic). Its detector lets the loops go
        near 0.7 V of pmos line, where they still carry little current.
      - serious
-     - Open. Three versions are recorded in doc/bias_reference.md; the kept one meets
-       5 ns at tt_27, tt_m40 and ss_m40 without overshoot, and takes 5.2 ns at ff_m40
-       (9.5 to 11.3 ns at the hot corners since the sinks have drain switches).
-     - bias_start at every corner, listed in signoff/pending
+     - Fixed in the second version of the cell (doc/bias_reference.md): loops of five
+       to twenty times the area at three to six times the current, a 1.5 ns start pulse
+       on both lines of each loop, and a follower that presets the master line to a
+       small replica of the master for about 4 ns. The reference starts in 3.18 to
+       4.34 ns at the seven corners (signoff sim, schematic). At ss_m40 and 1.08 V it
+       takes 7.14 ns (bias_start_low_supply, open).
+     - bias_start at every corner; bias_start_low_supply at 1.08 V, listed in
+       signoff/pending
    * - F11
      - The input and quad levels come from a divider of about 60 kohm. With the plan's
        2 kohm feeds and coupling capacitors on them, vcm takes 291 ns and vquad 521 ns to
@@ -384,11 +388,15 @@ the cell or bench that will cover it, and signoff/pending lists it.
        with the reset removed: the restart after 5 ns never came at tt_27 and ss_m40
        (bench/bias.sp, plain ngspice).
      - serious
-     - An nmos empties the kick's delay as soon as en falls, and another the window's.
-       The bias bench restarts after 5 and 20 ns of power-down, and every restart is at
-       most 0.21 ns slower than the cold start.
-     - bias_restart at every corner; the bias_restart fault (the reset removed) is caught
-       on it in signoff's faults
+     - An nmos empties each delay node as soon as en falls. The bias bench restarts
+       after 5 and 20 ns of power-down, and every restart is at most 0.51 ns slower than
+       the cold start (second version of the cell). In that version the start and preset
+       delays are short enough to empty through their own rppd, so their resets are
+       not what the restart needs; the node that holds its charge is the wake window's
+       MOS capacitor, whose only path is its reset nmos. The planted case moved there:
+       without that nmos the window closes at once after a short power-down.
+     - bias_restart at every corner; the window_reset fault (the window's reset
+       removed) is caught on level_window_short in signoff's faults
    * - W3
      - The kick was too short to end any shorting at the hot corners.
      - serious
@@ -445,8 +453,13 @@ the cell or bench that will cover it, and signoff/pending lists it.
        29.2 ns.
      - serious
      - Open. A vquad follower of twice the width (110 uA instead of 59 uA) gained 1 to
-       3 ns at those corners (plain ngspice) and was not kept; a faster reference start
-       (F10) is the fix.
+       3 ns at those corners (plain ngspice) and was not kept. With the second version of
+       the reference (F10, R1 and R2 of the review of the reference redesign) the levels
+       settle in 17.1 to 24.5 ns at six corners, and in 26.9 ns at ss_125, where vquad is
+       still being charged through the quad driver's window copy when the window closes
+       at 19.0 ns. At ss_m40 and 1.08 V they take 34.3 ns, after a 7.1 ns start of the
+       reference. A stiffer window copy is the next step; it costs power-down leakage
+       (F21).
      - level_settle and level_settle_low_supply, listed in signoff/pending
    * - F21
      - The window copies need switches 15 and 30 times as wide as the divider's, and in
@@ -481,8 +494,10 @@ the cell or bench that will cover it, and signoff/pending lists it.
        one sigma high would exceed the core's 11 mA if the spread scales with the
        current. The supply rows are held at the corners only, so no row shows it.
      - minor
-     - Open. The share of each block under mismatch has not been run.
-     - none yet; the supply rows run without samples
+     - Fixed by the reference's second version, whose current spreads by 1.55 % sigma at
+       the master line instead of 4.2 %: the core's supply spreads by 0.152 mA sigma over
+       the same 40 samples (signoff sim, schematic).
+     - core_supply_spread (at most 0.16 mA) and bias_ref_spread (at most 2 %)
    * - F25
      - The buffer's offset spreads by 6.82 mV sigma over 40 samples at tt_27 (signoff run,
        schematic), against the 2 mV that the plan allows. The bottom mirror of the folded
@@ -541,3 +556,54 @@ the cell or bench that will cover it, and signoff/pending lists it.
        phasor.
      - core_wake_ac_gap_pct printed at every corner; evm_record_gap on the symbols
        bench (not built)
+
+Review of the reference redesign
+--------------------------------
+
+The plan's review of the reference redesign and layout plan names its findings R1 to R6.
+R5 and R6 belong to the layout steps. R1 to R4 are taken by the second version of the
+bias reference (doc/bias_reference.md); the figures are from signoff sim on the schematics,
+run of 23 December 2026 on the tree of the change that made that version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Id
+     - Finding
+     - What was done
+     - Run that covers it
+   * - R1
+     - The levels settle about 1 ns after an RC wake window that closes at 24.9 ns at
+       ss_125 and 26.3 ns at ss_m40 and 1.08 V.
+     - The window closes when a MOS capacitor charged by copies of both loops crosses an
+       inverter threshold: 15.9 to 19.1 ns at the seven corners and 17.2 and 21.4 ns at
+       the two crossings, loaded by both drivers; 16.4 to 20.6 ns at the four crossings
+       of passives against transistors. level_window_long is 23 ns. The levels still
+       miss 25 ns at ss_125 (26.9 ns) and at ss_m40 and 1.08 V (34.3 ns), F20.
+     - levels bench at every corner and at both crossings (level_window_short,
+       level_window_long, level_settle, level_settle_low_supply); the levels crossings
+       in make check
+   * - R2
+     - The wake-up table counted the tail lines from the reference's start.
+     - bias.sp prints tail_ready_ns from en, and the row bias_tail_ready holds it to
+       15 ns: 11.5 to 14.0 ns. The kick that boosts the tail lines is now a delay of
+       its own, 5.9 to 9.0 ns, whose length was chosen among 34 to 58 um of rppd for
+       the least tail time over the corners; the line settles its last few percent by
+       itself after it. A boost that ends on the line's own state was not built.
+     - bias bench at every corner (bias_tail_ready, bias_tail_wake)
+   * - R3
+     - The reference target could not be met through a 2/1 um sink.
+     - The master diode returns through its own pin, vssm, and bench/bias_spread.sp
+       reads it over 40 samples: 1.55 % sigma over mean against 2 %. The core's supply
+       spreads by 0.152 mA sigma against 0.16 mA.
+     - bias_spread bench, 40 samples at tt_27 (bias_ref_spread); core_states, 40
+       samples (core_supply_spread)
+   * - R4
+     - A reference kept alive through power-down cannot shorten the start.
+     - Not used. The start is a pulse on both lines of each loop and a preset of the
+       master line, both restarted at every enable: the restarts after 5 and 20 ns of
+       power-down come at most 0.51 ns after the cold start, 4.48 ns at most, at every
+       corner including ss_125 and ff_125. The power-down current stays 0.477 uA at
+       ff_125.
+     - bias bench at every corner (bias_restart, bias_start, bias_power_down)

@@ -51,7 +51,9 @@ A cell that is not drawn yet is listed in signoff/modulator.toml as a `[[cell]]`
 `layout = ""`, so `signoff` runs its rows on the hand-written schematic and lists each
 row as pending on its layout. The bias reference is proved that way first, and its
 bench, bench/bias.sp, loads each tail output with an extracted ota_tails
-(doc/bias_reference.md). The variable-gain OTA follows (doc/vga_ota.md). Its bench runs
+(doc/bias_reference.md); a second bench, bench/bias_spread.sp, reads the reference at
+the master diode's own return at the operating point alone, for its 40 mismatch
+samples. The variable-gain OTA follows (doc/vga_ota.md). Its bench runs
 the whole OTA on schematics, ota_array and ota_tails included, with the bias reference,
 and bench/vga_ota.tcl turns the sixteen trim levels into its figures.
 The two level drivers, level_driver_cm and level_driver_quad, bring vcm and vquad up

@@ -69,7 +69,14 @@ every enable gets the whole sequence however short the power-down was (W2).
 - For about 7 ns (the kick) each OTA's tail current is doubled into a second diode the
   size of an ota_tails tail, both switched at their sources, so the tail line charges at
   twice the current and settles at the same voltage (F6). The kick now only does this;
-  the first version's detectors on the loop lines are gone.
+  the first version's detectors on the loop lines are gone. Its length, 5.9 to 9.0 ns
+  over the corners, was chosen among 34 to 58 um of rppd in its delay for the least
+  tail time over the corners (34, 37, 40 and 43 um gave a worst of 14.0, 14.4, 14.8 and
+  15.3 ns, at ss_m40 each time). The boost is not exactly ratioed (its pmos is 20/0.5 um
+  against the tail's 40/1 um, to keep the line of the tails light), so the tail line
+  settles its last few percent by itself after the kick; a boost that ends on the
+  line's own state was not built, and a 40/1 um boost device slowed the line more than
+  it gained (17 to 25 ns).
 
 ### Wake window
 
@@ -243,14 +250,36 @@ pmos mirror out of saturation. A longer start pulse helps there and costs the co
 1.2 V: with 13 um of rppd in the start delay instead of 12 um, ss_m40 at 1.08 V starts in
 6.0 ns and ss_m40 at 1.2 V in 4.62 ns; with 15 um, 3.4 and 5.13 ns. A wider M6, for less
 Vgs, loaded the line and was slower (12.2 ns, with the 10 um delay of attempt 8's first
-setting). The passives against the transistors (res and cap at the other extreme)
-were not run for this version.
+setting).
+
+## Crossings of passives against transistors
+
+signoff's corners tie rppd and cap_cmim to the transistor corner. `make check` runs the
+bias bench in plain ngspice at the four crossings of the plan (tests/test_bias_crossings.tcl)
+and holds each to the bench's seven rows that run at every corner; all four fail and are
+listed misses (run of 23 December 2026 on the tree of this version).
+
+| Case | Reference (uA) | Tail (uA) | Start-up (ns) | Tail lines from en (ns) | Window, unloaded (ns) | Restart delay (ns) | Power-down (uA) |
+|---|---|---|---|---|---|---|---|
+| mos_ss, res_bcs, cap_bcs, -40 C | 20.81 | 202.9 | 5.00 | 12.1 | 15.1 | -0.50 | 0.0003 |
+| mos_ss, res_bcs, cap_bcs, 125 C | 24.91 | 236.8 | 7.00 | 17.4 | 15.4 | -0.34 | 0.048 |
+| mos_ff, res_wcs, cap_wcs, -40 C | 16.43 | 165.1 | 5.19 | 14.1 | 17.1 | 0.02 | 0.004 |
+| mos_ff, res_wcs, cap_wcs, 125 C | 17.91 | 178.3 | 6.09 | 17.2 | 19.6 | 0.08 | 0.477 |
+
+The start pulse, the master preset and the kick are delays of rppd and cap_cmim, set for
+loops whose speed moves with the transistors; crossed, slow transistors get short pulses
+and fast ones long pulses, and the start misses 5 ns at all four. Delays that follow the
+transistors (the wake window already does, from the loops' own currents) are the mend;
+they were not built in this change. The window stays inside 15 to 23 ns at all four.
 
 ## What is open
 
 Each of these is in signoff/pending with its figure.
 
 - The start-up at ss_m40 and 1.08 V, 7.14 ns against 5 ns (above).
+- The start-up at the four crossings of passives against transistors, 5.00 to 7.00 ns
+  against 5 ns, and the tail lines at the two hot ones, 17.2 and 17.4 ns against 15 ns
+  (listed misses of make check).
 - The levels still settle 7.8 ns after the window closes at ss_125 (26.9 ns against
   25 ns) and 12.9 ns after it at ss_m40 and 1.08 V (34.3 ns), doc/level_driver.md.
 - The power-down current at ff_125 is 0.477 uA against 0.5 uA, and the sinks leak

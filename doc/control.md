@@ -137,7 +137,9 @@ The slew limit is the least that the wake-up budget allows: b2 and b3 must be wi
 must be covered in 25 ns. The slew is taken from an input step with the buffer awake,
 because at enable the output wobbles while its bias lines come up, and a measure over the
 wake-up followed those lines rather than the tail current. The settling rows include the
-real reference's start, which takes up to 11.6 ns at ss_125 (finding F10).
+real reference's start, which took up to 11.6 ns at ss_125 with the first version of
+the bias reference (finding F10) and takes at most 4.34 ns with the second; the tables
+below are from runs on the first version.
 
 bench/buffer_offset.sp holds the buffer alone on an ideal 20 uA sink and prints its offset
 at code 7, so that the 40 mismatch samples cost one operating point each.

@@ -95,37 +95,54 @@ supply current with en low.
 | level_settle | both levels within 1 % for good, worst of the cold start and both restarts | at most 25 ns |
 | level_settle_low_supply | the same at ss_m40 and ff_125 with vdd at 1.08 V | at most 25 ns |
 | level_restart | restart settling minus cold settling, worse restart | at most 1 ns |
-| level_window_short, level_window_long | en rising to wake falling, least and greatest of the three enables | 15 to 30 ns |
+| level_window_short, level_window_long | en rising to wake falling, least and greatest of the three enables | 15 to 23 ns (the upper bound was 30 ns until the reference's second version) |
 | level_offset | each output against its tap, the worse | at most 10 mV |
 | level_power_down | both drivers' supply current with en low | at most 0.2 uA |
 | bias_cm_level, bias_quad_level | the levels at the driver outputs | 0.9 to 1.1 V, 0.225 to 0.275 V |
 
 ## Corner table
 
-From `signoff run signoff/modulator.toml` on the schematics (the CI run of 23 December
-2026 on a clean clone of commit a526c8e).
+From `signoff sim signoff/modulator.toml levels` on the schematics, with the second
+version of the bias reference (doc/bias_reference.md), whose wake window closes on a MOS
+capacitor charged by copies of its loops instead of an RC delay (run of 23 December 2026
+on the tree of the change that made that version).
 
 | Corner | Settle (ns) | Cold, short, long restart (ns) | Window (ns) | Offset (mV) | vcm (V) | vquad (V) | Power-down (uA) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 21.2 | 21.2, 20.7, 20.9 | 20.1 | 1.39 | 1.0905 | 0.2504 | 0.004 |
-| tt_m40 | 20.6 | 20.6, 20.5, 20.5 | 20.0 | 2.18 | 1.0937 | 0.2493 | 0.0003 |
-| tt_125 | 26.7 | 26.7, 22.3, 25.3 | 20.7 | 2.01 | 1.0871 | 0.2534 | 0.25 |
-| ff_m40 | 17.4 | 17.4, 17.3, 17.4 | 16.2 | 0.57 | 1.0906 | 0.2524 | 0.002 |
-| ff_125 | 22.8 | 22.8, 21.5, 22.1 | 16.9 | 4.38 | 1.0857 | 0.2566 | 1.02 |
-| ss_m40 | 25.0 | 25.0, 25.0, 24.9 | 24.2 | 5.07 | 1.0976 | 0.2469 | 0.0001 |
-| ss_125 | 31.9 | 31.9, 26.5, 27.1 | 24.9 | 2.74 | 1.0897 | 0.2506 | 0.07 |
-| ss_m40, 1.08 V | 29.2 | 29.2, 26.8, 26.8 | 26.3 | | | | |
-| ff_125, 1.08 V | 23.9 | 23.9, 22.7, 23.3 | 17.4 | | | | |
-| row | at most 25 | restart at most 1 later | 15 to 30 | at most 10 | 0.9 to 1.1 | 0.225 to 0.275 | at most 0.2 |
+| tt_27 | 21.7 | 21.7, 21.4, 21.7 | 17.2 | 1.39 | 1.0905 | 0.2504 | 0.004 |
+| tt_m40 | 20.8 | 20.8, 20.3, 20.6 | 16.8 | 2.18 | 1.0937 | 0.2493 | 0.0003 |
+| tt_125 | 23.3 | 23.3, 22.9, 23.2 | 18.3 | 2.01 | 1.0871 | 0.2534 | 0.25 |
+| ff_m40 | 17.1 | 16.2, 17.0, 17.1 | 16.0 | 0.57 | 1.0906 | 0.2524 | 0.002 |
+| ff_125 | 19.4 | 19.3, 19.2, 19.4 | 17.4 | 4.37 | 1.0857 | 0.2566 | 1.02 |
+| ss_m40 | 24.5 | 24.5, 22.8, 23.3 | 17.6 | 5.07 | 1.0976 | 0.2468 | 0.0001 |
+| ss_125 | 26.9 | 26.9, 26.3, 26.6 | 19.0 | 2.74 | 1.0897 | 0.2506 | 0.07 |
+| ss_m40, 1.08 V | 34.3 | 34.3, 21.5, 21.8 | 21.4 | 6.37 | 0.9849 | 0.2201 | 0.00004 |
+| ff_125, 1.08 V | 21.8 | 21.8, 21.4, 21.7 | 17.3 | 2.58 | 0.9744 | 0.2299 | 0.97 |
+| row | at most 25 | restart at most 1 later | 15 to 23 | at most 10 | 0.9 to 1.1 | 0.225 to 0.275 | at most 0.2 |
 
-ss_m40 meets 25 ns by 0.02 ns (24.98 ns), so it has no margin.
+With the first version of the reference the levels settled in 17.4 to 31.9 ns (26.7 ns at
+tt_125, 31.9 ns at ss_125, 29.2 ns at ss_m40 and 1.08 V) and the window closed at 16.2 to
+24.9 ns, 26.3 ns at ss_m40 and 1.08 V. The restart at ff_m40 now comes 0.93 ns after the
+cold start, against 1 ns.
 
-vcm settles within about 0.2 ns of the window's end at every corner; the copy holds it
-within 1 % from about 10 ns, and the spike when the feed switches open lasts about 0.5 ns.
-vquad sets the settle figure. It follows the OTA drains, which fall as the tails come up,
-so at tt_125 and ss_125, where the bias reference starts only 10 to 12 ns after en
-(finding F10), the OTA drains still move when the window closes and the output stage
-takes the last of their charge alone. Every restart is faster than the cold start.
+vcm settles within about 0.2 ns of the window's end at every corner. vquad sets the settle
+figure. It follows the OTA drains, which fall as the tails come up. At ss_125 the window
+closes at 19.0 ns while vquad is still being charged through the quad driver's window
+copy (0.237 V at 21.9 ns against 0.2506 V), so the output stage takes the rest alone and
+vquad comes within 1 % at 26.9 ns. At ss_m40 and 1.08 V the reference itself starts
+7.1 ns after en (bias_start_low_supply), and the cold start takes 34.3 ns while both
+restarts take about 21.6 ns. Closing the window later is not open to this cell: it
+already closes at 21.4 ns at ss_m40 and 1.08 V against level_window_long's 23 ns.
+
+Three attempts at level_settle are recorded: a vquad follower of twice the width gained
+1 to 3 ns with the first reference (F20); the second reference with its tracking window
+brought ss_125 from 31.9 to 26.9 ns; and a window copy in level_driver_quad at a
+forty-fifth of the divider's resistance instead of a thirtieth, its switches and join
+1.5 times as wide, gave 26.1 ns at ss_125 and 32.3 ns at ss_m40 and 1.08 V, while the
+power-down current rose from 1.02 to 1.20 uA at ff_125 (signoff sim of the levels bench
+at four corners on a copy of the tree; not kept). What charges vquad at ss_125 is the
+OTA drains' fall, which the driver's window copy follows at about 25 mV a ns; a driver
+that sources that charge without a wider copy has not been designed.
 
 The two drivers draw 56 uA (vcm) and 172 uA (vquad) at tt_27, and 64 and 209 uA at
 ff_125 (plain ngspice, the netlists of commit a526c8e, both drivers on the bias reference). The plan gives 0.2 mA to the
@@ -161,14 +178,17 @@ December 2026). signoff's corners tie rppd and cap_cmim to the transistor corner
 
 | Case | Settle (ns) | Restart delay (ns) | Window (ns) | Offset (mV) | vcm (V) | vquad (V) | Power-down (uA) |
 |---|---|---|---|---|---|---|---|
-| mos_ss, res_bcs, cap_bcs, -40 C | 19.0 | -0.90 | 17.3 | 5.41 | 1.093 | 0.2461 | 0.0001 |
-| mos_ss, res_bcs, cap_bcs, 125 C | 26.5 | -1.67 | 17.7 | 2.57 | 1.085 | 0.2496 | 0.071 |
-| mos_ff, res_wcs, cap_wcs, -40 C | 23.8 | 0.05 | 23.1 | 1.45 | 1.094 | 0.2529 | 0.002 |
-| mos_ff, res_wcs, cap_wcs, 125 C | 25.4 | -0.36 | 24.0 | 5.69 | 1.089 | 0.2572 | 1.02 |
+| mos_ss, res_bcs, cap_bcs, -40 C | 20.6 | -2.97 | 16.4 | 5.41 | 1.093 | 0.2461 | 0.0001 |
+| mos_ss, res_bcs, cap_bcs, 125 C | 23.4 | -0.34 | 16.7 | 2.57 | 1.085 | 0.2496 | 0.071 |
+| mos_ff, res_wcs, cap_wcs, -40 C | 21.4 | 0.37 | 18.2 | 1.45 | 1.094 | 0.2529 | 0.002 |
+| mos_ff, res_wcs, cap_wcs, 125 C | 21.8 | -0.06 | 20.6 | 5.69 | 1.089 | 0.2572 | 1.02 |
 
-Both hot crossings miss 25 ns, for the reason of F20, and the fast one also misses the
-power-down row. `make check` runs these four cases (tests/test_levels_crossings.tcl)
-and holds them to the level rows; the two hot ones are listed misses.
+These are from `make check` on the tree of the reference's second version (the folders
+under build/crossings, read with bench/levels.tcl). Every crossing now meets the settle
+and window rows; the fast hot one still misses the power-down row. `make check` runs these
+four cases (tests/test_levels_crossings.tcl) and holds them to the level rows; that one is
+a listed miss. With the first version both hot crossings missed 25 ns (26.5 and 25.4 ns)
+and the window closed at up to 24.0 ns.
 
 ## Power-down
 
@@ -183,12 +203,10 @@ lower the total (same run series), so the row stays open (finding F21).
 
 Each of these is in signoff/pending with its figure.
 
-- level_settle misses 25 ns at tt_125 (26.7 ns) and ss_125 (31.9 ns), and
-  level_settle_low_supply at ss_m40 and 1.08 V (29.2 ns), finding F20. ss_m40 meets it
-  with no margin.
+- level_settle misses 25 ns at ss_125 (26.9 ns), and level_settle_low_supply at ss_m40
+  and 1.08 V (34.3 ns), finding F20.
 - level_power_down is 1.02 uA at ff_125 and 0.25 uA at tt_125, finding F21.
-- The crossings of slow transistors with low rppd and of fast transistors with high rppd,
-  both at 125 C, miss the settle row, and the second also the power-down row.
+- The crossing of fast transistors with high rppd at 125 C misses the power-down row.
 - The drivers draw 0.23 mA together, more than the plan's budget line for drivers and
   buffers.
 - Neither driver is drawn yet, so every row is also pending on its layout.

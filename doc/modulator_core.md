@@ -228,6 +228,29 @@ and 16-QAM EVM 3.19 to 3.86 % over its 40 samples. The spread is the same within
 40 samples resolve, and the states rows at the corners, without mismatch, moved as the
 feed-switch table below shows.
 
+### With the second version of the bias reference
+
+The reference was redesigned for start-up and matching together (doc/bias_reference.md).
+`signoff sim signoff/modulator.toml core_states --samples 40` on the schematics of the
+tree that made that version (run of 23 December 2026), at the same level codes:
+
+| Corner | Ratio | 8-PSK EVM (%) | 16-QAM EVM (%) | Gain (dB) | Supply (mA) |
+|---|---|---|---|---|---|
+| tt_27 | 2.685 | 3.60 | 3.48 | -5.74 | 8.65 |
+| tt_m40 | 2.683 | 3.59 | 3.50 | -5.23 | 8.30 |
+| tt_125 | 2.686 | 3.62 | 3.46 | -7.55 | 9.30 |
+| ff_m40 | 2.687 | 3.63 | 3.46 | -4.50 | 9.23 |
+| ff_125 | 2.673 | 3.45 | 3.62 | -6.88 | 10.37 |
+| ss_m40 | 2.680 | 3.56 | 3.53 | -5.69 | 7.41 |
+| ss_125 | 2.684 | 3.59 | 3.50 | -8.06 | 8.40 |
+
+The ratios and EVMs are those of the table above within 0.001 and 0.01 points; the gain
+moves by at most 0.31 dB (ff_125) and the supply by at most 0.14 mA, both following the
+reference's small shift at each corner. Over the 40 samples the 8-PSK EVM is at most
+3.91 % and the 16-QAM EVM at most 3.80 %, and the supply spreads by 0.152 mA sigma
+(row core_supply_spread, at most 0.16 mA) instead of 0.33 mA: the reference's own
+spread fell from 4.2 % to 1.55 % at its master line.
+
 ## Wake-up
 
 ### core_wakeup
@@ -306,6 +329,13 @@ corner at 1.08 V.
 | ff_125 (row) | 23.9 | 21.5 | 22.8 | 2.811 |
 | ss_m40 (row) | 35.7 | 28.1 | 26.1 | 2.665 |
 | ss_125 | 36.1 | 27.0 | 30.4 | 2.244 |
+
+With the second version of the bias reference (`signoff sim signoff/modulator.toml
+core_wakeup`, run of 23 December 2026 on the tree of that change) the cold wake-up takes
+18.0 to 29.1 ns at the seven corners (ss_m40 the slowest, ss_125 27.6 ns against 33.1 ns
+above), the restarts at most 21.8 ns (ss_125), and at 1.08 V 36.5 ns cold and 26.1 ns
+after a power-down at ss_m40 (20.4 and 18.7 ns at ff_125). The tables above are from the
+first version.
 
 Every row holds at every corner it runs at. The worst is 33.1 ns at ss_125 at 1.2 V and
 35.7 ns at ss_m40 at 1.08 V, where the rows run; ss_125 at 1.08 V, which no row runs yet,
