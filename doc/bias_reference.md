@@ -129,7 +129,12 @@ lower there (23.2 against 24.0 uA).
 
 ## Corner table
 
-From the same run. The reference is the mean of the two buffer sinks; the master is the
+From the same run. After it, the preset follower's drain got an nmos that holds it low
+once the preset has run, so that no node of the cell floats (it also shortened the core's
+operating point by about 7 %). The bias bench then gave start-ups of 3.18 to 4.33 ns,
+restarts at most 0.35 ns after the cold start (ss_125), tail lines from en of 11.5 to
+14.0 ns and a tail wake of at most 9.67 ns; the CI run of the change reports the final
+figures. The reference is the mean of the two buffer sinks; the master is the
 current at `vssm`.
 
 | Corner | Reference (uA) | Master (uA) | Start-up (ns) | Tail lines from en (ns) | Restart after 5 and 20 ns (ns) | Tail wake from start (ns) | Kick (ns) | Window, unloaded (ns) | Power-down (uA) | Sinks off (uA) |
