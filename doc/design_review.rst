@@ -495,8 +495,9 @@ the cell or bench that will cover it, and signoff/pending lists it.
        current. The supply rows are held at the corners only, so no row shows it.
      - minor
      - Fixed by the reference's second version, whose current spreads by 1.55 % sigma at
-       the master line instead of 4.2 %: the core's supply spreads by 0.152 mA sigma over
-       the same 40 samples (signoff sim, schematic).
+       the master line instead of 4.2 %: the core's supply spread by 0.152 mA sigma over
+       40 samples (signoff sim, schematic), and by 0.185 mA on the draw of the final
+       netlist in CI, against 0.16 mA. Open.
      - core_supply_spread (at most 0.16 mA) and bias_ref_spread (at most 2 %)
    * - F25
      - The buffer's offset spreads by 6.82 mV sigma over 40 samples at tt_27 (signoff run,
@@ -596,7 +597,8 @@ run of 23 December 2026 on the tree of the change that made that version.
      - The reference target could not be met through a 2/1 um sink.
      - The master diode returns through its own pin, vssm, and bench/bias_spread.sp
        reads it over 40 samples: 1.55 % sigma over mean against 2 %. The core's supply
-       spreads by 0.152 mA sigma against 0.16 mA.
+       spread by 0.152 mA sigma, and by 0.185 mA on the final netlist's draw, against
+       0.16 mA (open).
      - bias_spread bench, 40 samples at tt_27 (bias_ref_spread); core_states, 40
        samples (core_supply_spread)
    * - R4

@@ -170,10 +170,13 @@ seeds of signoff (row bias_ref_spread, R3): the master current spreads by 1.55 %
 over mean (96.5 uA mean), against 2 %. The first version spread by 4.2 % at the master
 (plain ngspice, 40 seeds) and 5.4 % through the buffer sinks.
 
-The core's supply spreads by 0.152 mA sigma over the 40 samples of core_states at tt_27
-(row core_supply_spread, at most 0.16 mA), against 0.32 mA with the first version (F24).
-Three sigma then brings the core at ff_125 to about 10.8 mA against its 11 mA, if the
-spread scales with the current.
+The core's supply spread by 0.152 mA sigma over the 40 samples of core_states at tt_27
+in the run above, against 0.32 mA with the first version (F24). After the preset
+follower's drain got its hold-low nmos, which renumbers the mismatch draws, the CI run
+of the change read 0.185 mA against the row's 0.16 mA (core_supply_spread, in
+signoff/pending). Forty samples resolve a sigma to about 11 %, so the two draws do not
+disagree, and the row is not met with margin: the reference's 1.55 % gives about
+0.09 mA and the other mirrors about 0.11 mA (R3).
 
 ### By hand, from the kit's mismatch parameters
 

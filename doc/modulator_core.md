@@ -248,8 +248,9 @@ The ratios and EVMs are those of the table above within 0.001 and 0.01 points; t
 moves by at most 0.31 dB (ff_125) and the supply by at most 0.14 mA, both following the
 reference's small shift at each corner. Over the 40 samples the 8-PSK EVM is at most
 3.91 % and the 16-QAM EVM at most 3.80 %, and the supply spreads by 0.152 mA sigma
-(row core_supply_spread, at most 0.16 mA) instead of 0.33 mA: the reference's own
-spread fell from 4.2 % to 1.55 % at its master line.
+instead of 0.33 mA: the reference's own spread fell from 4.2 % to 1.55 % at its master
+line. On the draw of the final netlist (one more device, so other samples) the CI run
+read 0.185 mA against the row's 0.16 mA; the row is open (doc/bias_reference.md).
 
 ## Wake-up
 
