@@ -12,7 +12,7 @@ WIDE := wide_pair_n_short wide_pair_n_long wide_pair_p_short wide_pair_p_long wi
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS) $(PRIMITIVES) $(WIDE))
 LIBRARY := $(wildcard lib/rivec/*.tcl)
 
-.PHONY: all layout signoff ringcheck check study levels core-crossings clean
+.PHONY: all layout signoff ringcheck check study trim crossings clean
 
 all: layout signoff
 
@@ -46,10 +46,12 @@ ringcheck: layout
 check: layout ringcheck
 	tclsh tests/run.tcl
 
-# plain-ngspice studies behind design-review findings, at three corners
+# plain-ngspice studies behind design-review findings, and the modulator's split by
+# instance, at three corners
 study:
 	mkdir -p build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit bench/study/*.sp build/study/
+	tclsh bench/study/split.tcl build/study/modulator_split.sp
 	cd build/study && for corner in "tt 27 typ" "ss -40 wcs" "ff 125 bcs"; do \
 	    set -- $$corner; \
 	    printf '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_%s\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_%s\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_%s\n.temp %s\n' $$1 $$3 $$3 $$2 > corner.lib; \
@@ -59,17 +61,17 @@ study:
 	    done; \
 	done
 
-# level search of the core at the seven corners, written to trim/levels.csv
-levels:
-	tclsh trim/search_levels.tcl
+# trim search of the block at the seven corners, written to trim/codes.csv
+trim:
+	tclsh trim/search.tcl
 
-# core states and wake-up at the crossings of passives against transistors, outside CI
-core-crossings:
-	for mode in states wakeup; do \
-	    tclsh bench/core_crossing.tcl $$mode ss bcs bcs -40 ss_m40 && \
-	    tclsh bench/core_crossing.tcl $$mode ss bcs bcs 125 ss_125 && \
-	    tclsh bench/core_crossing.tcl $$mode ff wcs wcs -40 ff_m40 && \
-	    tclsh bench/core_crossing.tcl $$mode ff wcs wcs 125 ff_125 || exit 1; \
+# the block's benches at the crossings of passives against transistors, outside CI
+crossings:
+	for mode in states trim wakeup powerdown; do \
+	    tclsh bench/modulator_crossing.tcl $$mode ss bcs bcs -40 ss_m40 && \
+	    tclsh bench/modulator_crossing.tcl $$mode ss bcs bcs 125 ss_125 && \
+	    tclsh bench/modulator_crossing.tcl $$mode ff wcs wcs -40 ff_m40 && \
+	    tclsh bench/modulator_crossing.tcl $$mode ff wcs wcs 125 ff_125 || exit 1; \
 	done
 
 clean:

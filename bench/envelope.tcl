@@ -1,16 +1,19 @@
-# Output envelope of the core's wake-up
+# Output envelope and gain-control levels of the modulator's wake-up
 
 source [file join [file dirname [file normalize [info script]]] phasor.tcl]
 source [file join [file dirname [file normalize [info script]]] levels.tcl]
 
 namespace eval envelope {
-    variable columns {time en_v out_v}
+    variable columns {time en_v out_v b2_v b3_v}
     variable operating {vdd_v ac_gain drive_v peaks_ns}
 
     # carrier period in ns, the settling band and the periods of the final value
     variable period [expr {1.0 / 5.4}]
     variable band 0.05
     variable final_periods 20
+
+    # band of b2 and b3 about their final levels
+    variable control_band 0.01
 }
 
 # Amplitude of each whole carrier period from a one-bin DFT, as start, end and
@@ -104,18 +107,34 @@ proc envelope::settle {periods start end} {
     return [list [expr {[lindex $inside $outside 1] - $start}] $final]
 }
 
+# Settle time of b2 or b3 in one segment, to 1 % of its mean over the segment's
+# last 10 ns. A level still outside the band at the end counts as its whole segment,
+# as the bias bench counts a restart that never comes; every segment of the bench is
+# longer than the control_settling row.
+proc envelope::control_settle {name times values start end} {
+    set final [levels::final $times $values $end]
+    if {$final <= 0.0} {
+        error [format "envelope: %s settles at %.6g V from %.6g ns, not above vss" $name $final $start]
+    }
+    lassign [levels::settle $times $values $start $end $final] time entered
+    if {!$entered} {
+        puts stderr [format "envelope: %s never settled within 1 %% from %.6g ns" $name $start]
+    }
+    return [list $time $final]
+}
+
 # Collect every figure of one run folder
 proc envelope::figures {folder} {
     variable columns
     variable operating
     variable period
     variable band
-    set settled [phasor::named envelope [file join $folder core_wakeup_ac.txt] $operating]
+    set settled [phasor::named envelope [file join $folder wakeup_ac.txt] $operating]
     set vdd [dict get $settled vdd_v]
     if {$vdd <= 0.0 || [dict get $settled drive_v] <= 0.0 || [dict get $settled ac_gain] <= 0.0} {
         error "envelope: $folder: vdd_v, drive_v and ac_gain must be positive"
     }
-    set path [file join $folder core_wakeup.txt]
+    set path [file join $folder wakeup.txt]
     set record [levels::record $path $columns]
     set times [dict get $record time]
     set segments [levels::segments $path $times [dict get $record en_v] $vdd]
@@ -128,9 +147,15 @@ proc envelope::figures {folder} {
     set periods [amplitudes $times $output $period]
     foreach {segment start end} $segments {
         lassign [settle $periods $start $end] settles($segment) finals($segment)
+        set controls($segment) 0.0
+        foreach net {b2 b3} {
+            lassign [control_settle $net $times [dict get $record ${net}_v] $start $end] \
+                time levels($net,$segment)
+            set controls($segment) [expr {max($controls($segment), $time)}]
+        }
     }
 
-    # hold every segment to the .ac phasor of the same state, so that a core that
+    # hold every segment to the .ac phasor of the same state, so that a block that
     # never starts or settles elsewhere has no settle time
     set expected [expr {1e3 * [dict get $settled drive_v] * [dict get $settled ac_gain]}]
     foreach segment {cold restart_short restart_long} {
@@ -141,14 +166,20 @@ proc envelope::figures {folder} {
         }
     }
     set figures [dict create]
-    dict set figures core_wake_ns $settles(cold)
-    dict set figures core_rewake_short_ns $settles(restart_short)
-    dict set figures core_rewake_long_ns $settles(restart_long)
-    dict set figures core_rewake_ns [expr {max($settles(restart_short), $settles(restart_long))}]
-    dict set figures core_wake_final_mv $finals(cold)
-    dict set figures core_wake_ac_mv $expected
-    dict set figures core_wake_ac_gap_pct [expr {100.0 * $gaps(cold)}]
-    dict set figures core_wake_peaks_ns [dict get $settled peaks_ns]
+    dict set figures settle_ns [expr {max($settles(cold), $settles(restart_short), $settles(restart_long))}]
+    dict set figures wake_ns $settles(cold)
+    dict set figures rewake_short_ns $settles(restart_short)
+    dict set figures rewake_long_ns $settles(restart_long)
+    dict set figures rewake_ns [expr {max($settles(restart_short), $settles(restart_long))}]
+    dict set figures control_settle_ns [expr {max($controls(cold), $controls(restart_short), $controls(restart_long))}]
+    dict set figures control_wake_ns $controls(cold)
+    dict set figures control_rewake_ns [expr {max($controls(restart_short), $controls(restart_long))}]
+    dict set figures b2_v $levels(b2,cold)
+    dict set figures b3_v $levels(b3,cold)
+    dict set figures wake_final_mv $finals(cold)
+    dict set figures wake_ac_mv $expected
+    dict set figures wake_ac_gap_pct [expr {100.0 * $gaps(cold)}]
+    dict set figures wake_peaks_ns [dict get $settled peaks_ns]
     return $figures
 }
 

@@ -6,7 +6,7 @@ namespace eval ladder {
     variable columns {time en_v code_v tap_v vref_v b2_v b3_v}
 }
 
-# Level of a code as trim/levels.csv gives it
+# Design level of a code: the tap that the ladder is drawn for
 proc ladder::design_level {vdd code} {
     return [expr {$vdd * (5.0 / 24.0 + ($code - 7.5) / 60.0)}]
 }

@@ -23,8 +23,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - Both sides of each quad are AC-coupled with cap_cmim. The switch channels are
        biased at 0.25 V through rppd, and each switch is about 40 um.
-     - core_states at every corner and at ss_m40 and 1.08 V (signoff sim); the
-       switches are 20 um (F23)
+     - states bench of the block at every corner in signoff run, core_states at ss_m40
+       and 1.08 V (signoff sim); the switches are 20 um (F23)
    * - R2
      - b2 steered five pairs, about 1.25 % of ratio per mV, so 1 mV of buffer offset
        used the whole mismatch budget.
@@ -32,7 +32,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - The switchable units are steered digitally by b2_sel. Only the trim unit follows
        b2, through a degenerated steering pair.
      - ota_array bench (large and small states by tail switching); vga_ota bench, 0.033 %
-       of ratio per mV at tt_27; both mismatch rows (not built)
+       of ratio per mV at tt_27; evm_8psk_mismatch and evm_16qam_mismatch on the block
+       in signoff run, at most 4.02 % and 3.74 %
    * - R3
      - The TIA needed gm/Id of 20 and the reference rose 52 % at ff_125, so the supply
        current reached 13 to 18 mA.
@@ -40,13 +41,14 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - TIA at 1.5 mA a side with Rf of 200 ohm, typical total at most 7.9 mA. The bias
        cell is characterised first and gets a CTAT branch if its rise stays above 40 %.
        It has one: the reference rises 21 % from tt_27 to ff_125 (F12).
-     - bias rows at every corner in signoff run; supply_current (not built)
+     - bias rows at every corner in signoff run; supply_current on the block, at most
+       10.73 mA at ff_125
    * - R4
      - A trim LSB of 3 % of ratio and the worst of 40 samples gave 5.3 % EVM.
      - serious
      - Target ratio 2.68, trim step of about 1.07 %, ratio sigma at most 0.4 %.
-     - ota_array_ratio row holds the array's ratio inside 2.64 to 2.72; trim bench and
-       both mismatch rows (not built)
+     - ota_array_ratio row holds the array's ratio inside 2.64 to 2.72; the trim bench
+       prints each code's ratio (steps of 0.55 to 0.85 %); both mismatch rows on the block
    * - R5
      - A tail whose diode current fell to zero kept 1.4 to 2.9 % of its current 5 to
        10 ns later, and the symbol EVM moved by 1.7 points.
@@ -69,8 +71,9 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - The wakeup bench runs a small-vector state, and the fault has entries on wake_up
        and control_settling, and two on the buffer bench (D3).
-     - buffer_tail_slew and buffer_tail_settle in signoff run's faults; the entries on
-       wake_up and control_settling (not built); see also S3
+     - buffer_tail_slew, buffer_tail_settle and buffer_tail_control caught in signoff
+       run's faults; buffer_tail_wake is not caught and is listed in signoff/pending
+       (D3); see also S3
    * - R8
      - Load, pair and tail needed 1.15 V at ss_m40, more than the 1.08 V crossing.
      - serious
@@ -82,18 +85,20 @@ the cell or bench that will cover it, and signoff/pending lists it.
        only off device, about 0.9 uA at ff_125.
      - serious
      - A pmos header above the TIA loads is off in power-down.
-     - powerdown bench at ff_125 (not built)
+     - powerdown bench at every corner, 3.71 uA at ff_125, and the split by instance in
+       make study (doc/modulator.md)
    * - R10
      - CI would have taken about 95 minutes on two cores.
      - serious
      - The trim search moved to its own bench, the states share one deck, the mismatch
        rows run at tt_27 only, and the .tran step is 1/20 of a period.
-     - .ci/run prints the time of every step
+     - .ci/run prints the time of every step; the trim bench runs without samples and
+       each state's .ac without a .op before it (doc/modulator.md)
    * - M1
      - A cold power-down current near 1e-5 uA can read as a figure without its prefix.
      - minor
      - The powerdown bench lists idd_ua in its as_printed.
-     - powerdown bench (not built)
+     - powerdown bench in signoff run, 0.0014 uA at ss_m40
    * - M2
      - The plan had the project read device sizes back from the extracted netlist.
      - minor
@@ -105,7 +110,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
        no off device.
      - minor
      - AC coupling of both sides of the quads, and the TIA header.
-     - powerdown bench (not built)
+     - powerdown bench in signoff run, at most 3.71 uA in any state at any corner; the
+       split by instance in make study
    * - M4
      - The stretch compression row has no corners key and runs at all seven corners.
      - minor
@@ -121,8 +127,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - The states bench sets each state with alter on the control sources, without
        reset, and repeats the first state at the end to show the same phasor. The
        ota_array bench already switches its states this way.
-     - core_states in signoff run, whose measure fails if the repeat differs by more than
-       0.05 %
+     - states bench in signoff run, whose measure fails if the repeat differs by more
+       than 0.05 %
    * - S2
      - The gain estimate of -5 dB for one vector assumed in_ip and in_in driven in
        antiphase. From a single-ended input the pair gives half of that, so one vector is
@@ -131,16 +137,16 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - gain_db is measured with only in_ip and in_qp driven and in_in and in_qn
        terminated in 50 ohm. The margin is 4 dB and is not spent on lower current.
-     - core_gain in signoff run
+     - gain on the block's states bench in signoff run, at least -8.06 dB
    * - S3
      - In the mixed state b2_sel = 0, b3_sel = 1 a replica still fully steered at 50 ns
        moves the envelope by 3.5 % or 4.7 %, so wake_up passes, while with both vectors
        small the same fault gives 33 %.
      - serious
      - The wakeup bench and the buffer-tail fault run with b2_sel = b3_sel = 0.
-     - core_wake and core_rewake on the core_wakeup bench (both vectors small) at
-       every corner; the modulator's wakeup bench and the buffer-tail fault on it (not
-       built)
+     - wake_up, control_settling, core_wake and core_rewake on the block's wakeup bench
+       (both vectors small) at every corner; the buffer-tail fault on it is caught on
+       control_settling and not on wake_up
    * - D1
      - Benches held the current and the trim range with flat ideal bias, so a core
        drawing 8.5 mA passed an 11 mA row that the measured reference rise takes to
@@ -149,8 +155,8 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - bias_reference is built and characterised first, on its schematic at the seven
        corners, and later benches take their bias from it. Its bench loads each tail
        output with an extracted ota_tails.
-     - bias rows at every corner in signoff run; vga_ota and core benches fed from
-       bias_reference (not built)
+     - bias rows at every corner in signoff run; vga_ota, core and block benches fed
+       from bias_reference
    * - D4
      - A slope row of 0.08 % of ratio per mV contradicted the trim budget: with taps 20 mV
        apart, a step of at most 1.1 % needs at most 0.055 % per mV.
@@ -165,11 +171,12 @@ the cell or bench that will cover it, and signoff/pending lists it.
        the level itself, so each sample would sit at 2.68 and the worst of 40 would not
        show.
      - serious
-     - trim/search_levels.tcl (make levels) picks the level code per corner on the
-       nominal schematic and writes trim/levels.csv, which says that it is generated.
-       core_states reads the code of its corner, and every mismatch sample takes the
-       tt_27 code.
-     - core_evm_8psk_mismatch and core_evm_16qam_mismatch in signoff run
+     - trim/search.tcl (make trim) picks the trim code per corner on the nominal
+       schematics with the trim bench and writes trim/codes.csv, which says that it is
+       generated. The states bench reads the code of its corner, and every mismatch
+       sample takes the tt_27 code.
+     - evm_8psk_mismatch and evm_16qam_mismatch in signoff run; trim_current fails on a
+       stale code
    * - D3
      - The buffer tail at a fifth might pass both wake_up and control_settling, because
        with both vectors small the envelope needs b2 within only about 94 mV.
@@ -180,7 +187,11 @@ the cell or bench that will cover it, and signoff/pending lists it.
        reference. The fault buffer_tail_slew drops the slew to 12.4 V/us at ss_m40 and
        14.7 V/us at ss_125, and buffer_tail_settle raises the settling to 31 to 59 ns at
        every corner, so both are caught. The buffer is not slowed.
-     - buffer_tail_slew and buffer_tail_settle in signoff run's faults
+     - buffer_tail_slew, buffer_tail_settle and buffer_tail_control in signoff run's
+       faults. On the block the faulted buffers settle b2 and b3 in 25.9 to 41.3 ns
+       against 30 ns, so buffer_tail_control is caught; the envelope moves by at most
+       WAKEDELTA, so buffer_tail_wake is not caught and is listed in signoff/pending
+       with both figures.
    * - D5
      - A hand comparison that flags only a factor of 2 would pass a supply figure that
        misses a whole branch.
@@ -188,20 +199,22 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - The core's supply current is compared with the budget line by line within 30 %
        (doc/modulator_core.md). At tt_27 every line holds, the TIA at 3.77 mA against
        3.0 mA (+26 %) because of its common-gate inputs (F22).
-     - core_supply.sp in make study; core_supply in signoff run
+     - core_supply.sp and the block's split by instance in make study (every line
+       within 30 % at tt_27, doc/modulator.md); core_supply and supply_current in
+       signoff run
    * - D6
      - The plan's first TIA (Rf 200 ohm, 40 um) gave one vector -14.7 dB at tt_27 in a
        rough path simulation, which left the gain row no margin.
      - serious
      - Superseded by D7 and then by F22: the core's TIA has common-gate inputs.
-     - core_gain in signoff run
+     - gain on the block's states bench in signoff run, at least -8.06 dB
    * - D7
      - With the real OTA, the D6 TIA at Rf 300 ohm left the gain row under 1 dB of margin
        at the hot corners, so the plan moved to Rf of 450 ohm.
      - serious
      - On the core, Rf of 450 ohm was not enough either (F22). The core's gain is at
        least -10 dB on its schematic at every corner, the worst -7.94 dB at ss_125.
-     - core_gain in signoff run; the comparison with the plan's Gain estimate in
+     - gain on the block's states bench in signoff run, at least -8.06 dB; the comparison with the plan's Gain estimate in
        doc/modulator_core.md
    * - F1
      - The plan gave the three fixed units a straight pair only, so the gate-drain
@@ -393,10 +406,13 @@ the cell or bench that will cover it, and signoff/pending lists it.
        the cold start (second version of the cell). In that version the start and preset
        delays are short enough to empty through their own rppd, so their resets are
        not what the restart needs; the node that holds its charge is the wake window's
-       MOS capacitor, whose only path is its reset nmos. The planted case moved there:
-       without that nmos the window closes at once after a short power-down.
+       MOS capacitor, whose only path is its reset nmos. A second planted case went
+       there: without that nmos the window closes at once after a short power-down.
      - bias_restart at every corner; the window_reset fault (the window's reset
-       removed) is caught on level_window_short in signoff's faults
+       removed) is caught on level_window_short in signoff's faults. The first planted
+       case, bias_restart (the kick delay's reset removed), stays in the fault list and
+       is not caught: with it every restart is at most 0.21 ns later than the cold
+       start, so it is listed in signoff/pending
    * - W3
      - The kick was too short to end any shorting at the hot corners.
      - serious
@@ -487,7 +503,7 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - minor
      - The switches are 20 um. They measure 50 ohm at tt_27 and 87 ohm at ss_m40 and
        1.08 V (switch_on.sp in make study).
-     - core_gain in signoff run; ss_m40 at 1.08 V with signoff sim
+     - gain on the block's states bench in signoff run, at least -8.06 dB; ss_m40 at 1.08 V with signoff sim
    * - F24
      - The core's supply current spreads by 0.32 mA sigma (3.7 %) over the 40 mismatch
        samples at tt_27 (signoff sim). At ff_125, where it is 10.64 mA, a sample about

@@ -74,9 +74,66 @@ proc expect_script_first_line {script folder first} {
     }
 }
 
-foreach file [lsort [glob -directory [file join $root tests] test_*.tcl]] {
-    puts "== [file tail $file]"
-    source $file
+# Run each test file in its own tclsh, as many at once as there are cores, and add
+# up their tallies; a file given on the command line runs here alone
+proc run_parallel {files jobs} {
+    global root passed failed missed
+    set script [file join $root tests run.tcl]
+    set running {}
+    set outputs [dict create]
+    set queue $files
+    while {[llength $queue] > 0 || [llength $running] > 0} {
+        while {[llength $running] < $jobs && [llength $queue] > 0} {
+            set queue [lassign $queue file]
+            set channel [open |[list tclsh $script $file 2>@1] r]
+            lappend running [list $channel $file]
+            dict set outputs $file ""
+        }
+        set still {}
+        foreach pair $running {
+            lassign $pair channel file
+            if {[eof $channel]} {
+                set status [catch {close $channel}]
+                set text [dict get $outputs $file]
+                puts -nonewline $text
+                flush stdout
+                if {![regexp {(\d+) listed misses} $text -> count]
+                        || ![regexp {(\d+) passed, (\d+) failed} $text -> good bad]} {
+                    puts "FAIL  [file tail $file]: the file ended without its tally"
+                    incr failed
+                    continue
+                }
+                incr missed $count
+                incr passed $good
+                incr failed $bad
+                if {$status && $bad == 0} {
+                    puts "FAIL  [file tail $file]: exited non-zero with no failed case"
+                    incr failed
+                }
+            } else {
+                lappend still $pair
+            }
+        }
+        set running $still
+        foreach pair $running {
+            lassign $pair channel file
+            fconfigure $channel -blocking 0
+            dict append outputs $file [read $channel]
+        }
+        after 200
+    }
+}
+
+if {[llength $argv] > 0} {
+    foreach file $argv {
+        puts "== [file tail $file]"
+        source $file
+    }
+} else {
+    set jobs [expr {[info exists ::env(CHECK_JOBS)] ? $::env(CHECK_JOBS) : [exec nproc]}]
+    set files [lsort [glob -directory [file join $root tests] test_*.tcl]]
+    puts "running [llength $files] test files, $jobs at once"
+    run_parallel $files $jobs
 }
 
 puts "$missed listed misses, each a miss: row in signoff/pending"

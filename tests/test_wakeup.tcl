@@ -50,44 +50,64 @@ check wakeup_uneven_step {
 # half, 1.5*ln(10) = 3.45 ns; long restart: tau 2.5 ns, 2.5*ln(20) = 7.49 ns.
 check wakeup_clean {
     set figures [wakeup_case clean]
-    set names {core_wake_ns core_rewake_short_ns core_rewake_long_ns core_rewake_ns
-        core_wake_final_mv core_wake_ac_mv core_wake_ac_gap_pct core_wake_peaks_ns}
+    set names {settle_ns wake_ns rewake_short_ns rewake_long_ns rewake_ns
+        control_settle_ns control_wake_ns control_rewake_ns b2_v b3_v
+        wake_final_mv wake_ac_mv wake_ac_gap_pct wake_peaks_ns}
     if {[join [dict keys $figures]] ne [join $names]} {
         error "figures are [dict keys $figures]"
     }
     set half [expr {$::carrier_period / 2.0}]
-    expect_near core_wake_ns [dict get $figures core_wake_ns] [expr {2.0 * log(20.0)}] $half
-    expect_near core_rewake_short_ns [dict get $figures core_rewake_short_ns] \
+    expect_near wake_ns [dict get $figures wake_ns] [expr {2.0 * log(20.0)}] $half
+    expect_near rewake_short_ns [dict get $figures rewake_short_ns] \
         [expr {1.5 * log(10.0)}] $half
-    expect_near core_rewake_long_ns [dict get $figures core_rewake_long_ns] \
+    expect_near rewake_long_ns [dict get $figures rewake_long_ns] \
         [expr {2.5 * log(20.0)}] $half
-    expect_near core_rewake_ns [dict get $figures core_rewake_ns] \
-        [dict get $figures core_rewake_long_ns] 0
+    expect_near rewake_ns [dict get $figures rewake_ns] \
+        [dict get $figures rewake_long_ns] 0
+    expect_near settle_ns [dict get $figures settle_ns] [dict get $figures rewake_long_ns] 0
+
+    # b3 decides in every segment: tau 1.5, 1.2 and 1.1 ns times ln(100); the final
+    # level from the last 10 ns of the 20 ns segment is 0.02 % low, which moves the
+    # cold entry 0.03 ns earlier
+    expect_near control_wake_ns [dict get $figures control_wake_ns] [expr {1.5 * log(100.0)}] 0.05
+    expect_near control_rewake_ns [dict get $figures control_rewake_ns] [expr {1.2 * log(100.0)}] 0.05
+    expect_near control_settle_ns [dict get $figures control_settle_ns] \
+        [dict get $figures control_wake_ns] 0
+    expect_near b2_v [dict get $figures b2_v] 0.24 0.0001
+    expect_near b3_v [dict get $figures b3_v] 0.24 0.0001
 
     # the final 3 mV against 0.02 V times 0.15 of the .ac phasor
-    expect_near core_wake_final_mv [dict get $figures core_wake_final_mv] 3.0 0.002
-    expect_near core_wake_ac_mv [dict get $figures core_wake_ac_mv] 3.0 1e-9
-    expect_near core_wake_ac_gap_pct [dict get $figures core_wake_ac_gap_pct] 0.0 0.07
-    expect_near core_wake_peaks_ns [dict get $figures core_wake_peaks_ns] 6.0 0
+    expect_near wake_final_mv [dict get $figures wake_final_mv] 3.0 0.002
+    expect_near wake_ac_mv [dict get $figures wake_ac_mv] 3.0 1e-9
+    expect_near wake_ac_gap_pct [dict get $figures wake_ac_gap_pct] 0.0 0.07
+    expect_near wake_peaks_ns [dict get $figures wake_peaks_ns] 6.0 0
 }
 
 foreach {test case expected} {
     restart_short_worse short_worse {
-        core_rewake_short_ns {2.5 * log(20.0)} {$carrier_period / 2.0}
-        core_rewake_long_ns {1.0 * log(20.0)} {$carrier_period / 2.0}
-        core_rewake_ns {2.5 * log(20.0)} {$carrier_period / 2.0}}
+        rewake_short_ns {2.5 * log(20.0)} {$carrier_period / 2.0}
+        rewake_long_ns {1.0 * log(20.0)} {$carrier_period / 2.0}
+        rewake_ns {2.5 * log(20.0)} {$carrier_period / 2.0}}
     restart_long_worse clean {
-        core_rewake_ns {2.5 * log(20.0)} {$carrier_period / 2.0}}
+        rewake_ns {2.5 * log(20.0)} {$carrier_period / 2.0}}
     overshoot overshoot {
-        core_wake_ns 10.0 {$carrier_period}}
+        wake_ns 10.0 {$carrier_period}}
     band_past_limit band_past {
-        core_wake_ns 5.0 {$carrier_period}}
+        wake_ns 5.0 {$carrier_period}}
     band_inside_limit band_inside {
-        core_wake_ns 0.0 0}
+        wake_ns 0.0 0}
     row_past_limit limit_past {
-        core_wake_ns 40.3 {$carrier_period / 2.0}}
+        wake_ns 40.3 {$carrier_period / 2.0}}
     row_inside_limit limit_inside {
-        core_wake_ns 39.7 {$carrier_period / 2.0}}
+        wake_ns 39.7 {$carrier_period / 2.0}}
+    control_b2_slower control_b2_slower {
+        control_wake_ns {1.8 * log(100.0)} 0.15}
+    control_past_limit control_past {
+        control_settle_ns 30.3 0.01}
+    control_inside_limit control_inside {
+        control_settle_ns 29.7 0.01}
+    control_never_counts_segment control_never {
+        control_rewake_ns {86.0 - 66.05} 0.05}
 } {
     check wakeup_$test [list wakeup_expect $case $expected]
 }
@@ -117,5 +137,5 @@ check wakeup_script_fails_on_garbled {
 
 check wakeup_script_prints_figures {
     expect_script_first_line envelope.tcl [file join $cases clean] \
-        [format "core_wake_ns = %.6g" [dict get [wakeup_case clean] core_wake_ns]]
+        [format "settle_ns = %.6g" [dict get [wakeup_case clean] settle_ns]]
 }

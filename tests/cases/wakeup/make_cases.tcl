@@ -58,28 +58,35 @@ proc envelope_at {shapes time} {
 
 # Write a case: the settled figures and a record of points a period, with a DC
 # offset of 0.5 mV that the one-bin DFT must reject
-proc write_case {name shapes {points 4} {operating {}}} {
-    global here pi period vdd edges length
+proc write_case {name shapes {points 4} {operating {}} {controls {}}} {
+    global here pi period vdd edges length default_controls
+    if {$controls eq {}} {
+        set controls $default_controls
+    }
     set folder [file join $here $name]
     file delete -force $folder
     file mkdir $folder
     if {$operating eq {}} {
         set operating {vdd_v 1.2 ac_gain 0.15 drive_v 0.02 peaks_ns 6.0}
     }
-    set handle [open [file join $folder core_wakeup_ac.txt] w]
+    set handle [open [file join $folder wakeup_ac.txt] w]
     foreach {key value} $operating {
         puts $handle "$key $value"
     }
     close $handle
 
     set step [expr {$period / $points}]
-    set handle [open [file join $folder core_wakeup.txt] w]
-    puts $handle " time en_v out_v"
+    set handle [open [file join $folder wakeup.txt] w]
+    puts $handle " time en_v out_v b2_v b3_v"
     for {set index 0} {$index * $step <= $length} {incr index} {
         set time [expr {$index * $step}]
         set amplitude [envelope_at $shapes $time]
         set out [expr {0.5 + $amplitude * sin(2.0 * $pi * $time / $period)}]
-        puts $handle [format " %.9e %.6g %.6g" [expr {$time * 1e-9}] [pwl $edges $time] [expr {$out * 1e-3}]]
+        lassign $controls b2_shapes b3_shapes
+        set b2 [expr {1e-3 * [envelope_at $b2_shapes $time]}]
+        set b3 [expr {1e-3 * [envelope_at $b3_shapes $time]}]
+        puts $handle [format " %.9e %.6g %.6g %.6g %.6g" [expr {$time * 1e-9}] [pwl $edges $time] \
+            [expr {$out * 1e-3}] $b2 $b3]
     }
     close $handle
     puts "wrote $name"
@@ -88,7 +95,7 @@ proc write_case {name shapes {points 4} {operating {}}} {
 # Damage one line of a case's record
 proc garble {name line text} {
     global here
-    set path [file join $here $name core_wakeup.txt]
+    set path [file join $here $name wakeup.txt]
     set handle [open $path]
     set lines [split [string trim [read $handle]] \n]
     close $handle
@@ -96,6 +103,14 @@ proc garble {name line text} {
     puts $handle [join [lreplace $lines $line $line $text] \n]
     close $handle
 }
+
+# b2 and b3, in mV as the envelope shapes are: 240 mV from vss in every segment, b2
+# with tau 1.2, 1.0 and 1.0 ns and b3 with tau 1.5, 1.2 and 1.1 ns, so b3 decides and
+# enters its 1 % band at tau*ln(100); the taus are short against the segments, so
+# the final level from the last 10 ns is within 0.02 % of 240 mV
+set default_controls {
+    {{exponential 240.0 1.0 1.2} {exponential 240.0 1.0 1.0} {exponential 240.0 1.0 1.0}}
+    {{exponential 240.0 1.0 1.5} {exponential 240.0 1.0 1.2} {exponential 240.0 1.0 1.1}}}
 
 # clean: cold tau 2 ns from zero, short restart tau 1.5 ns from half, long
 # restart tau 2.5 ns from zero, all to 3 mV
@@ -123,17 +138,37 @@ write_case off_grid $clean 4.5
 
 # a record with one unreadable value
 write_case garbled $clean
-garble garbled 500 " 2.3e-08 1.2 x1e-3"
+garble garbled 500 " 2.3e-08 1.2 x1e-3 0.24 0.24"
 
 # settled figures without the peaks
 write_case no_peaks $clean 4 {vdd_v 1.2 ac_gain 0.15 drive_v 0.02}
 
 # no record
 write_case missing $clean
-file delete [file join $here missing core_wakeup.txt]
+file delete [file join $here missing wakeup.txt]
 
 # cold envelopes rising straight to 0.95 of final at 40.3 and at 39.7 ns, just past
 # and just inside the core_wake row
 lassign $long_timing edges starts stops length
 write_case limit_past [lreplace $clean 0 0 [list piecewise [list 0 0 [expr {40.3 / 0.95}] 3.0]]]
 write_case limit_inside [lreplace $clean 0 0 [list piecewise [list 0 0 [expr {39.7 / 0.95}] 3.0]]]
+
+# b2 slower than b3 in the cold segment, the other order of the worst
+lassign $short_timing edges starts stops length
+write_case control_b2_slower $clean 4 {} [list \
+    [lreplace [lindex $default_controls 0] 0 0 {exponential 240.0 1.0 1.8}] \
+    [lindex $default_controls 1]]
+
+# b3 still climbing 1 mV a ns at the end of the long restart
+write_case control_never $clean 4 {} [list [lindex $default_controls 0] \
+    [lreplace [lindex $default_controls 1] 2 2 {ramp 200.0 1.0}]]
+
+# cold b2 rising straight to 0.99 of 240 mV at 30.3 and at 29.7 ns, just past and
+# just inside the control_settling row's 30 ns
+lassign $long_timing edges starts stops length
+foreach {name time} {control_past 30.3 control_inside 29.7} {
+    write_case $name $clean 4 {} [list \
+        [lreplace [lindex $default_controls 0] 0 0 [list piecewise [list 0 0 $time 237.6 \
+            [expr {$time + 0.001}] 240.0]]] \
+        [lindex $default_controls 1]]
+}

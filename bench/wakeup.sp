@@ -1,0 +1,61 @@
+Wake-up: envelope, b2 and b3 from power-down and after 5 and 20 ns low, vectors small
+
+* Skip the plain Newton start of each operating point, as the states deck does.
+.option noopiter
+
+.control
+set num_threads=1
+shell rm -f wakeup_ac.txt wakeup.txt
+
+* settled phasor of the state, for a check of the envelope's final value
+echo "vdd_v $&supply_v" > wakeup_ac.txt
+echo "drive_v $&drive_v" >> wakeup_ac.txt
+ac lin 1 5.4e9 5.4e9
+let ac_gain = abs(v(out_p) - v(out_n))
+echo "ac_gain $&ac_gain" >> wakeup_ac.txt
+
+* 20 points a carrier period from power-down
+tran 9.259259259p 187n 0 9.259259259p
+let out_v = v(out_p) - v(out_n)
+
+* second opinion on the cold start: the envelope from the peaks of each period,
+* settled where the Tcl measure settles it
+let half = v(supply)[0] / 2
+let high = 0.9 * v(supply)[0]
+meas tran en_rise when v(en)=$&half rise=1
+meas tran en_leave when v(en)=$&high fall=1
+let period = 1 / 5.4e9
+let first = ceil(en_rise / period)
+let count = floor(en_leave / period) - first
+let peaks = vector(count)
+let index = 0
+while index < count
+  let from = (first + index) * period
+  let to = from + period
+  meas tran top max out_v from=$&from to=$&to
+  meas tran bottom min out_v from=$&from to=$&to
+  let peaks[index] = (top - bottom) / 2
+  let index = index + 1
+end
+let final = mean(peaks[count - 20, count - 1])
+let outside = -1
+let index = 0
+while index < count
+  if abs(peaks[index] - final) > 0.05 * final
+    let outside = index
+  end
+  let index = index + 1
+end
+let peaks_ns = ((first + outside + 1) * period - en_rise) * 1e9
+echo "peaks_ns $&peaks_ns" >> wakeup_ac.txt
+
+* the record on the 20-point grid
+let en_v = v(en)
+let b2_v = v(xdut.b2)
+let b3_v = v(xdut.b3)
+linearize en_v out_v b2_v b3_v
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt en_v out_v b2_v b3_v
+.endc
+.end

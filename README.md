@@ -61,21 +61,29 @@ within the bias reference's wake window (doc/level_driver.md). Their bench,
 bench/levels.sp, loads them with two real OTAs and TIA stand-ins, powers the block down
 twice, and bench/levels.tcl measures the settling of each enable.
 The core, modulator_core, joins two OTAs, two switch quads and the summing TIA with the
-bias reference and both drivers (doc/modulator_core.md). Its states bench is a
-`command` bench, bench/core.tcl, which writes and runs bench/core_states.sp at the
-corner's level code from trim/levels.csv and measures the 16 states with bench/evm.tcl.
-`make levels` writes trim/levels.csv again from the core_sweep bench at every corner,
-which takes about 20 minutes. Run it after you change a cell of the core.
-The core's wake-up bench, `tclsh bench/core.tcl wakeup`, runs bench/core_wakeup.sp from
-power-down with both vectors small, powers the core down for 5 ns and for 20 ns, and
-bench/envelope.tcl measures when the output envelope is within 5 % for good after each
-enable (doc/modulator_core.md). The feed switches that the wake window closes are in
-vga_ota, switch_quad and summing_tia.
+bias reference and both drivers (doc/modulator_core.md). The feed switches that the wake
+window closes are in vga_ota, switch_quad and summing_tia.
 The control path, trim_ladder and class_ab_buffer, sets b2 and b3 (doc/control.md). The
 buffer bench, bench/buffer.sp, runs one buffer on the bias reference into one steering
 replica, and the ladder bench, bench/ladder.sp, runs the ladder into both buffers and
 both replicas. bench/buffer.tcl and bench/ladder.tcl measure the settling of each enable
 and code change.
+
+The block, modulator, adds the trim ladder and two class-AB buffers to the core
+(doc/modulator.md). Its four benches are `command` benches of bench/modulator.tcl, which
+writes each deck from its control file and bench/modulator_drive.sp at the corner's trim
+code from trim/codes.csv (the mismatch samples take the tt_27 code):
+
+| Bench | Deck | Measures |
+|---|---|---|
+| states | bench/states.sp | the 16 states at 5.4 GHz with bench/evm.tcl: ratio, both EVMs, gain and supply |
+| trim | bench/trim.sp | both vectors large and small at each of the 16 codes, the pick, its margin and its drift |
+| wakeup | bench/wakeup.sp | the output envelope, b2 and b3 from power-down and after 5 and 20 ns low, with bench/envelope.tcl |
+| powerdown | bench/powerdown.sp | the supply current with en low in each state |
+
+`make trim` runs the trim bench at every corner and writes trim/codes.csv again, which
+takes about 5 minutes on two cores. Run it after you change any cell of the block, and
+commit the file with the change, because the trim_current row fails on a stale code.
 
 To see every figure of one testbench at one corner while you work, run for example
 
@@ -146,10 +154,11 @@ the vga_ota, levels, buffer and ladder benches in plain ngspice at the four cros
 passives against transistors (tests/crossing.tcl) and holds them to the benches' rows
 that hold at every corner. A crossing that misses is a listed miss in signoff/pending.
 
-The core's states bench takes 17 s a run and its wake-up bench about 3 minutes, so their
-crossings are left out of CI. You run both with `make core-crossings`, and the low-supply
-states with `signoff sim signoff/modulator.toml core_states --corner ss_m40 --at vdd=1.08`
-(and ff_125). The wake-up bench's low-supply rows are in CI.
+The block's benches take from 10 s (powerdown) to about 3 minutes (wakeup) a run, so
+their crossings are left out of CI. You run them with `make crossings`, and the
+low-supply states, trim and power-down with `signoff sim signoff/modulator.toml states
+trim powerdown --corner ss_m40,ff_125 --at vdd=1.08 --samples 0`. The wake-up bench's
+low-supply rows are in CI. doc/modulator.md lists what these runs gave.
 
 ## CI time
 
@@ -190,6 +199,9 @@ and mos_ff 125 C, with rppd and cap_cmim at the matching corner. Each keeps the 
 behind a finding of the design review or a second opinion on a bench's figure:
 core_supply.sp gives the core's supply current block by block, enabled and in power-down,
 core_gain.sp the gain of one vector, and switch_on.sp the on-resistance of a quad switch.
+bench/study/split.tcl writes modulator_split.sp from the two top netlists, with each
+instance of the block on its own ammeter, for the supply and the power-down current
+branch by branch.
 
 ## Repository
 
@@ -201,7 +213,7 @@ core_gain.sp the gain of one vector, and switch_on.sp the on-resistance of a qua
 | bench | ngspice decks and Tcl measure scripts, and in bench/study the decks behind design-review findings |
 | check | the ring-continuity check and its table |
 | signoff | configurations, locked limits and the pending list |
-| trim | the level search and trim/levels.csv, which it writes |
+| trim | the trim search and trim/codes.csv, which it writes |
 | doc | characterisation notes and the design review |
 | tests | the test suite, its cases and the deliberate test bugs in tests/faults |
 

@@ -39,8 +39,8 @@ netlist/class_ab_buffer.spice) and are listed in signoff/modulator.toml with
 The string has sixty units of 400 ohm (rppd 2/2.82 um), 24 kohm and 50 uA in all: five
 below tap 0, one for each of the fifteen steps and forty above tap 15. vref sits halfway
 between taps 7 and 8, where that step is made of two halves of two parallel units each,
-so every part of the string uses the same unit. The levels are those that
-trim/levels.csv assumes, 0.1 V at code 0 to 0.4 V at code 15 at 1.2 V, with vref at
+so every part of the string uses the same unit. The design levels are vdd times
+(5/24 + (code - 7.5)/60), 0.1 V at code 0 to 0.4 V at code 15 at 1.2 V, with vref at
 0.25 V.
 
 A pmos of 12/0.13 um cuts the string from vdd. It carries the 50 uA with about 8 mV

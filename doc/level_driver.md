@@ -78,7 +78,7 @@ drives four 2 kohm rppd feeds into the OTA output capacitors and two more into 2
 stand-ins for the TIA inputs, whose far side rises from 0 V to 0.6 V in 5 ns at each
 enable; each feed is shorted by a 2 um nmos while the window is open. These six feeds and
 their switches are bench stand-ins for the ones that switch_quad and summing_tia hold, and
-the whole core is run from power-down on the core_wakeup bench (doc/modulator_core.md). The drivers have their own supply
+the whole block is run from power-down on its wakeup bench (doc/modulator.md). The drivers have their own supply
 ammeter and each output has one.
 
 The transient is 320 ns: en rises at 2 ns, is low for 5 ns at 100 ns and for 20 ns at

@@ -113,6 +113,13 @@ booster and half the common-gate current.
 
 ## Benches
 
+The core's own benches, core_states, core_sweep and core_wakeup, ran the core with b2,
+b3 and vref from ideal sources until the ladder and the buffers existed. The block's
+states, trim and wakeup benches took over their rows and their measure code (bench/evm.tcl
+and bench/envelope.tcl), and trim/codes.csv replaced trim/levels.csv
+(doc/modulator.md). The sections below describe them as they were run, and every figure
+names its run.
+
 ### core_states
 
 bench/core.tcl is a signoff `command` bench on modulator_core. For its corner it reads the

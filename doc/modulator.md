@@ -1,0 +1,179 @@
+# Modulator
+
+The cell `modulator` is the whole block: `modulator_core` (both OTAs, both switch quads,
+the summing TIA, the bias reference and the two level drivers), the trim ladder and two
+class-AB buffers. The ladder's tap, chosen by t3 to t0, feeds both buffers. Buffer I
+drives b2 and buffer Q drives b3, and the reference's buf_i and buf_q sinks bias them.
+vref comes from the same ladder, so the steering replicas and their small level track
+each other. The block is proved on its schematic (netlist/modulator.spice) and is listed
+in signoff/modulator.toml with `layout = ""` until it is drawn.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V supply and ground |
+| en | input | 1 enables the block, 0 is power-down |
+| b0 | input | I polarity: 0 routes I+ to sum_p, 1 routes I- to sum_p |
+| b1 | input | Q polarity, as b0 for the Q quad |
+| b2_sel | input | I magnitude: 1 large, 0 small |
+| b3_sel | input | Q magnitude: 1 large, 0 small |
+| t0, t1, t2, t3 | input | trim code of the small level, t3 is the MSB |
+| in_ip, in_in | input | I+ and I- vectors at 5.4 GHz, AC-coupled inside the OTA |
+| in_qp, in_qn | input | Q+ and Q- vectors, 90 degrees behind I |
+| out_p, out_n | output | differential output into 100 ohm |
+
+Every digital input is a 1.2 V CMOS level. Benches probe b2, b3 and vref as v(xdut.b2),
+v(xdut.b3) and v(xdut.vref), and i_p, i_n, q_p, q_n, sum_p and sum_n inside the core as
+v(xdut.xcore.i_p) and so on.
+
+## Benches
+
+bench/modulator.tcl holds the four benches of the block. Each is a signoff `command`
+bench that writes its deck from a control file and bench/modulator_drive.sp, which
+drives in_ip and in_qp through 50 ohm with Q 90 degrees behind I, terminates in_in and
+in_qn in 50 ohm, loads the outputs with 100 ohm and sets the trim code of its corner from
+trim/codes.csv. Every mismatch sample takes the tt_27 code (review D2).
+
+| Bench | Runs | Prints |
+|---|---|---|
+| states | .op and .ac at 5.4 GHz of the 16 states in one deck, set with alter and no reset, the first state repeated last | supply_ma, ratio, ratio_i, ratio_q, evm_8psk_pct, evm_16qam_pct, gain_db, need_8psk, need_16psk, repeat_pct |
+| trim | .ac of both vectors large and both small, each with b0 low and high, at each of the 16 codes | trim_code, trim_margin, code_drift, ratio_range, and each code's ratio and larger EVM |
+| wakeup | .op, .ac and a .tran of 187 ns from power-down with both vectors small, en low for 5 ns at 62 ns and for 20 ns at 117 ns | settle_ns, wake_ns, rewake_ns, control_settle_ns, b2_v, b3_v |
+| powerdown | .op with en low in each of the 16 states | idd_ua, listed in the bench's as_printed (review M1) |
+
+The states bench measures with bench/evm.tcl, the same code that measured the core
+alone. gain_db takes the states with both vectors large, the worst quadrant, with only
+in_ip and in_qp driven (review S2). The trim bench's deck runs each state's .ac alone,
+because an .ac finds its own operating point and a .op before it doubled the run.
+
+settle_ns is the latest of the three enables at which the output envelope is within 5 %
+of its final value for good, and control_settle_ns the latest at which b2 and b3 are both
+within 1 % of the level they hold over the last 10 ns of the segment. wake_ns and
+rewake_ns split the first from the two restarts for the wake-up table's 40 ns. The
+envelope of each segment must end within 5 % of the .ac phasor of the same state, or the
+run fails. With both vectors small the envelope depends on b2 and b3 (review S3), so the
+bench holds b2_sel and b3_sel low.
+
+## Trim codes
+
+`make trim` runs the trim bench at every corner on the current netlists and writes
+trim/codes.csv. From the four states of a code, half the difference of the two b0 states
+is the I vector and half their sum the Q vector, and the 16 states built from them give
+both EVMs with the states bench's measure. The search takes, among the codes whose ratio
+is at least 2.6, the one with the least of the larger EVM, and of two equal ones the one
+with the larger ratio. The trim bench repeats the search, so code_drift shows a file that
+no longer matches the netlists, and trim_margin counts the codes to the nearer end of the
+range.
+
+Codes of trim/codes.csv, from `make trim` on the schematics on 24 December 2026:
+
+| Corner | Code | Ratio | 8-PSK EVM | 16-QAM EVM |
+|---|---|---|---|---|
+| tt_27 | 7 | 2.686 | 3.63 % | 3.47 % |
+| tt_m40 | 7 | 2.685 | 3.61 % | 3.48 % |
+| tt_125 | 7 | 2.687 | 3.65 % | 3.45 % |
+| ff_m40 | 7 | 2.688 | 3.65 % | 3.45 % |
+| ff_125 | 8 | 2.673 | 3.48 % | 3.62 % |
+| ss_m40 | 7 | 2.682 | 3.58 % | 3.52 % |
+| ss_125 | 7 | 2.685 | 3.62 % | 3.48 % |
+
+The trim range spans 2.81 to 2.54 at tt_27 in steps of 0.66 to 0.77 % of ratio (0.55 %
+at ff_125 to 0.85 % at ss_m40), inside the 1.1 % of the EVM budget, and reaches at most
+2.82 at any corner, so psk16_coverage (a
+stretch row against 5.03) is far off. The superposed figures of the chosen code agree
+with the states bench's 16 measured states within 0.03 points of EVM and 0.001 of ratio
+at tt_27 (3.63 % and 3.47 % against 3.60 % and 3.48 %).
+
+## Figures
+
+From `signoff sim signoff/modulator.toml states trim powerdown` and `... wakeup` on the
+schematics, 24 December 2026, on the tree of the commit that added this document.
+
+| Row | Limit | tt_27 | tt_m40 | tt_125 | ff_m40 | ff_125 | ss_m40 | ss_125 |
+|---|---|---|---|---|---|---|---|---|
+| supply_current, mA | 12 | 8.94 | 8.56 | 9.61 | 9.54 | 10.73 | 7.64 | 8.68 |
+| vector_ratio | 2.6 | 2.685 | 2.684 | 2.686 | 2.687 | 2.672 | 2.681 | 2.684 |
+| evm_8psk, % | 5 | 3.60 | 3.59 | 3.61 | 3.63 | 3.44 | 3.56 | 3.59 |
+| evm_16qam, % | 5 | 3.48 | 3.49 | 3.47 | 3.46 | 3.64 | 3.53 | 3.49 |
+| gain, dB | -12 | -5.74 | -5.23 | -7.55 | -4.50 | -6.89 | -5.69 | -8.06 |
+| wake_up, ns | 50 | 23.1 | 23.5 | 22.4 | 19.4 | 18.0 | 29.1 | 27.6 |
+| control_settling, ns | 30 | 17.3 | 15.6 | 19.8 | 13.9 | 16.0 | 19.7 | 23.5 |
+| power_down_current, uA | 5 | 0.022 | 0.005 | 1.03 | 0.022 | 3.71 | 0.001 | 0.31 |
+| trim_margin, codes | 1 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| trim_current, codes | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| psk16_coverage (stretch) | 5.03 | 2.81 | 2.82 | 2.80 | 2.82 | 2.80 | 2.82 | 2.80 |
+
+Over the 40 mismatch samples at tt_27 the 8-PSK EVM reaches 4.02 % and the 16-QAM EVM
+3.74 %, against 5 %. The ratio spreads by 0.39 % sigma (2.645 to 2.695), inside the
+0.4 % of the EVM budget with the buffers' offsets included. The supply spreads by
+0.188 mA sigma against the own row's 0.16 mA (F24), which stays open.
+
+At 1.08 V the envelope settles in 36.5 ns at ss_m40 and the restarts in 26.1 ns, inside
+40 ns, but b2 and b3 take 31.9 ns there against 30 ns, because the buffers start more
+slowly at low supply (F26). control_settling_low_supply is an own row on the same runs
+and is open in signoff/pending.
+
+The restarts after 5 ns and 20 ns of power-down settle in at most 21.8 ns (ss_125), and
+b2 and b3 after a restart in at most 23.5 ns.
+
+## Supply against the budget
+
+The study deck modulator_split.sp, written by bench/study/split.tcl from the two top
+netlists and run by `make study`, feeds each instance through its own ammeter. At tt_27
+with both vectors large, against the plan's supply budget:
+
+| Block | Budget | Split at tt_27 | Off by |
+|---|---|---|---|
+| OTA I and OTA Q | 2 x 1.95 mA | 2 x 1.935 mA | -0.8 % |
+| TIA | 3.69 mA | 3.665 mA | -0.7 % |
+| bias reference | 0.75 mA | 0.887 mA | +18 % |
+| two level drivers | 0.23 mA | 0.228 mA | -0.7 % |
+| two class-AB buffers | 0.24 mA | 0.233 mA | -2.8 % |
+| ladder | 0.05 mA | 0.050 mA | -0.6 % |
+| switch quads | | 0.5 nA each | |
+| total | 8.86 mA | 8.932 mA | +0.8 % |
+
+Every line is within 30 % (review D5). The bias reference draws 18 % more than its line
+because the second version added the preset replica and its copies (doc/bias_reference.md).
+The split's total equals the states bench's 8.937 mA with both vectors small and
+8.932 mA with both large.
+
+## Power-down
+
+In power-down every path from vdd to vss passes an off device (the plan's power-down
+table), and the quads are AC-coupled on both sides, so the DC stack of the loads, the on
+switches and the TIA nmos that review M3 found has no path: no state draws more than
+3.71 uA at any corner, where the stack measured 0.7 to 4.3 mA. The worst state is 0011
+at the hot corners and 0000 at the cold ones, and the 16 states differ by at most 2 %.
+
+At ff_125, the worst corner, each branch of the split (state 0000, code 7, `make study`)
+agrees with the same cell's own bench in power-down, each simulated on its own:
+
+| Branch | Split in the block | Own bench at ff_125 |
+|---|---|---|
+| bias reference | 0.478 uA | 0.477 uA (bias.pd_ua) |
+| level drivers, vcm and vquad | 0.407 + 0.609 uA | 1.02 uA (levels.pd_ua) |
+| OTA I and OTA Q | 2 x 0.483 uA | 0.479 uA each (vga_ota.ota_pd_ua) |
+| summing TIA | 0.512 uA | 0.51 uA (core_supply.sp in make study) |
+| switch quads | 2 x 0.041 uA | |
+| ladder | 0.152 uA | 0.152 uA (ladder.pd_ua) |
+| two buffers | 2 x 0.230 uA | 0.229 uA each (buffer.pd_ua) |
+| total | 3.67 uA | 3.66 uA with the quads from the split |
+
+The powerdown bench reads 3.71 uA in its worst state (0011, code 8) at the same corner.
+The level drivers take 1.02 uA of it (F21), the largest single branch.
+
+## Faults on the block
+
+| Entry | Patch | Row | Without the fault | With it |
+|---|---|---|---|---|
+| quarter_switch | one straight switch of switch_quad at a quarter width | evm_16qam | at most 3.64 % | 9.65 to 11.39 %, caught at every corner |
+| buffer_tail_control | both input-pair tails of class_ab_buffer at a fifth | control_settling | at most 23.5 ns | WAKEFAULT |
+| buffer_tail_wake | the same | wake_up | at most 29.1 ns | WAKEFAULT2 |
+
+BIASFAULT
+
+## CI time
+
+CITIME
