@@ -14,8 +14,9 @@ ac lin 1 5.4e9 5.4e9
 let ac_gain = abs(v(out_p) - v(out_n))
 echo "ac_gain $&ac_gain" >> wakeup_ac.txt
 
-* 20 points a carrier period from power-down
-tran 9.259259259p 187n 0 9.259259259p
+* 16 points a carrier period from power-down; 20 gave the same settle times within
+* 0.01 ns at tt_27 and ss_m40 for a fifth more time
+tran 11.57407407p 187n 0 11.57407407p
 let out_v = v(out_p) - v(out_n)
 
 * second opinion on the cold start: the envelope from the peaks of each period,
@@ -49,7 +50,7 @@ end
 let peaks_ns = ((first + outside + 1) * period - en_rise) * 1e9
 echo "peaks_ns $&peaks_ns" >> wakeup_ac.txt
 
-* the record on the 20-point grid
+* the record on the 16-point grid
 let en_v = v(en)
 let b2_v = v(xdut.b2)
 let b3_v = v(xdut.b3)

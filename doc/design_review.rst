@@ -92,8 +92,11 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - serious
      - The trim search moved to its own bench, the states share one deck, the mismatch
        rows run at tt_27 only, and the .tran step is 1/20 of a period.
-     - .ci/run prints the time of every step; the trim bench runs without samples and
-       each state's .ac without a .op before it (doc/modulator.md)
+     - .ci/run prints the time of every step; the trim bench runs without samples, the
+       states and trim decks take each state's operating point from its .ac alone, and
+       the block's wake-up .tran takes 16 points a period, which gave the same settle
+       times as 20 within 0.01 ns at tt_27 and ss_m40 for a fifth less time
+       (doc/modulator.md)
    * - M1
      - A cold power-down current near 1e-5 uA can read as a figure without its prefix.
      - minor

@@ -39,7 +39,7 @@ trim/codes.csv. Every mismatch sample takes the tt_27 code (review D2).
 |---|---|---|
 | states | .op and .ac at 5.4 GHz of the 16 states in one deck, set with alter and no reset, the first state repeated last | supply_ma, ratio, ratio_i, ratio_q, evm_8psk_pct, evm_16qam_pct, gain_db, need_8psk, need_16psk, repeat_pct |
 | trim | .ac of both vectors large and both small, each with b0 low and high, at each of the 16 codes | trim_code, trim_margin, code_drift, ratio_range, and each code's ratio and larger EVM |
-| wakeup | .op, .ac and a .tran of 187 ns from power-down with both vectors small, en low for 5 ns at 62 ns and for 20 ns at 117 ns | settle_ns, wake_ns, rewake_ns, control_settle_ns, b2_v, b3_v |
+| wakeup | .ac and a .tran of 187 ns at 16 points a carrier period from power-down with both vectors small, en low for 5 ns at 62 ns and for 20 ns at 117 ns | settle_ns, wake_ns, rewake_ns, control_settle_ns, b2_v, b3_v |
 | powerdown | .op with en low in each of the 16 states | idd_ua, listed in the bench's as_printed (review M1) |
 
 The states bench measures with bench/evm.tcl, the same code that measured the core
@@ -116,6 +116,42 @@ and is open in signoff/pending.
 
 The restarts after 5 ns and 20 ns of power-down settle in at most 21.8 ns (ss_125), and
 b2 and b3 after a restart in at most 23.5 ns.
+
+Against the plan's wake-up table, at the worst of the seven corners:
+
+| Event | Plan | Block |
+|---|---|---|
+| reference started (bias bench) | 5 ns | 4.32 ns (ss_m40) |
+| tail lines within 1 % (bias bench) | 15 ns | 13.9 ns (ss_m40) |
+| vcm and vquad within 1 % (levels bench) | 25 ns | 26.9 ns (ss_125, open, F20) |
+| b2 and b3 within 1 % | 30 ns | 23.5 ns (ss_125) |
+| output envelope within 5 % | 40 ns | 29.1 ns (ss_m40) |
+| specification | 50 ns | |
+
+The envelope settles 11 ns inside the table at every corner, although vquad is 1.9 ns
+late at ss_125, because with both vectors small a level 1 % off moves the envelope by
+well under 5 %.
+
+## Low supply and crossings
+
+Outside CI, on 24 December 2026, the states, trim and powerdown benches ran at ss_m40
+and ff_125 at 1.08 V (`signoff sim ... --corner ss_m40,ff_125 --at vdd=1.08 --samples
+0`) and all four benches at the crossings of passives against transistors (`make
+crossings`, plain ngspice, at the code of the transistor corner).
+
+| Case | Supply | Ratio | 8-PSK EVM | 16-QAM EVM | Gain | Power-down | Trim pick |
+|---|---|---|---|---|---|---|---|
+| ss_m40 at 1.08 V | 6.04 mA | 2.679 | 3.54 % | 3.56 % | -9.05 dB | 0.0008 uA | 7, as recorded |
+| ff_125 at 1.08 V | 9.75 mA | 2.669 | 3.41 % | 3.68 % | -8.29 dB | 3.54 uA | 7, one below the 1.2 V code |
+| mos_ss, rppd and cap_cmim bcs, -40 C | 9.06 mA | 2.682 | 3.57 % | 3.52 % | -4.67 dB | 0.0014 uA | 7, as recorded |
+| mos_ss, bcs, 125 C | 10.67 mA | 2.683 | 3.58 % | 3.50 % | -6.75 dB | 0.31 uA | 7, as recorded |
+| mos_ff, wcs, -40 C | 7.76 mA | 2.686 | 3.62 % | 3.47 % | -6.03 dB | 0.022 uA | 7, as recorded |
+| mos_ff, wcs, 125 C | 8.52 mA | 2.671 | 3.43 % | 3.65 % | -8.58 dB | 3.71 uA | 8, as recorded |
+
+Every binding row holds in these cases. The code is set at 1.2 V, and at ff_125 and
+1.08 V the search would pick one code lower; the recorded code still gives 2.669.
+
+CROSSWAKE
 
 ## Supply against the budget
 
