@@ -191,9 +191,9 @@ the cell or bench that will cover it, and signoff/pending lists it.
        14.7 V/us at ss_125, and buffer_tail_settle raises the settling to 31 to 59 ns at
        every corner, so both are caught. The buffer is not slowed.
      - buffer_tail_slew, buffer_tail_settle and buffer_tail_control in signoff run's
-       faults. On the block the faulted buffers settle b2 and b3 in 25.9 to 41.3 ns
-       against 30 ns, so buffer_tail_control is caught; the envelope moves by at most
-       WAKEDELTA, so buffer_tail_wake is not caught and is listed in signoff/pending
+       faults. On the block the faulted buffers settle b2 and b3 in 25.9 ns (ff_125) to
+       more than the 50 ns segment (ss_m40) against 30 ns, so buffer_tail_control is caught; the envelope moves by at most
+       0.56 ns, so buffer_tail_wake is not caught and is listed in signoff/pending
        with both figures.
    * - D5
      - A hand comparison that flags only a factor of 2 would pass a supply figure that

@@ -66,7 +66,8 @@ with the larger ratio. The trim bench repeats the search, so code_drift shows a 
 no longer matches the netlists, and trim_margin counts the codes to the nearer end of the
 range.
 
-Codes of trim/codes.csv, from `make trim` on the schematics on 24 December 2026:
+`make trim` also writes trim/codes.md, the same table with the bits t3 to t0, for the
+datasheet. Codes of trim/codes.csv, from `make trim` on the schematics on 24 December 2026:
 
 | Corner | Code | Ratio | 8-PSK EVM | 16-QAM EVM |
 |---|---|---|---|---|
@@ -151,7 +152,9 @@ crossings`, plain ngspice, at the code of the transistor corner).
 Every binding row holds in these cases. The code is set at 1.2 V, and at ff_125 and
 1.08 V the search would pick one code lower; the recorded code still gives 2.669.
 
-CROSSWAKE
+The wake-up bench at the four crossings settles in 22.0 to 29.8 ns (mos_ff with rppd and
+cap_cmim at wcs, -40 C, the slowest), the restarts in at most 23.3 ns, and b2 and b3 in
+at most 22.8 ns, all inside their rows.
 
 ## Supply against the budget
 
@@ -205,10 +208,26 @@ The level drivers take 1.02 uA of it (F21), the largest single branch.
 | Entry | Patch | Row | Without the fault | With it |
 |---|---|---|---|---|
 | quarter_switch | one straight switch of switch_quad at a quarter width | evm_16qam | at most 3.64 % | 9.65 to 11.39 %, caught at every corner |
-| buffer_tail_control | both input-pair tails of class_ab_buffer at a fifth | control_settling | at most 23.5 ns | WAKEFAULT |
-| buffer_tail_wake | the same | wake_up | at most 29.1 ns | WAKEFAULT2 |
+| buffer_tail_control | both input-pair tails of class_ab_buffer at a fifth | control_settling | at most 23.5 ns | 25.9 ns (ff_125) to the whole 50 ns segment (ss_m40), caught at five corners |
+| buffer_tail_wake | the same | wake_up | at most 29.1 ns | at most 29.6 ns, not caught |
+| buffer_tail_slew, buffer_tail_settle | the same | buffer_slew, buffer_settle | | caught on the buffer bench (doc/control.md) |
+| bias_restart | the reset of the kick delay removed | bias_restart | at most 0.35 ns | at most 0.21 ns, not caught |
 
-BIASFAULT
+The faulted buffers bring b2 within 1 % after 25.9 ns at ff_125 and not within the 50 ns
+segment at ss_m40, but with both vectors
+small the envelope needs b2 only within about 94 mV (review D3), which they reach 20 to
+27 ns after en (tt_27 to ss_m40, from the faulted runs' records), so the envelope moves by
+at most 0.56 ns. The buffer is not slowed to make the
+entry fail, and buffer_tail_wake is listed in signoff/pending with both figures. A level
+that has not settled by the end of its segment counts as the whole segment, so at ss_m40
+the faulted control_settle_ns reads 50 ns. The figures with the fault come from
+`signoff sim ... wakeup` on a copy with tests/faults/buffer_tail.patch applied, at
+20 points a carrier period, before the bench moved to 16.
+
+bias_restart, the first planted case of the reference, no longer fails since the
+reference's second version (review W2): its start pulse and preset restart the loops on
+their own delays, and the kick only boosts the tail lines. It stays in the fault list and
+in signoff/pending.
 
 ## CI time
 
