@@ -8,10 +8,11 @@ vsupply supply 0 {vdd}
 .csparam supply_v = {vdd}
 vammeter supply block 0
 
-* en is steady for .op and .ac; in .tran it rises at 2 ns, is low for 5 ns at 62 ns
-* and for 20 ns at 117 ns
-ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 62n {vdd} 62.1n 0 67n 0 67.1n {vdd}
-+ 117n {vdd} 117.1n 0 137n 0 137.1n {vdd})
+* en is steady for .op and .ac; in .tran it rises at 2 ns, is low for 5 ns at 58 ns
+* and for 20 ns at 109 ns. Each high segment outlasts the row that reads it (50 ns
+* cold, 40 ns restarts) by the 20 carrier periods that the envelope's final value takes.
+ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 58n {vdd} 58.1n 0 63n 0 63.1n {vdd}
++ 109n {vdd} 109.1n 0 129n 0 129.1n {vdd})
 
 * control bits, and the trim code t3 to t0 as 1.2 V CMOS levels
 .param trim_t0 = {trim_code - 2 * floor(trim_code / 2)}

@@ -16,7 +16,7 @@ echo "ac_gain $&ac_gain" >> wakeup_ac.txt
 
 * 16 points a carrier period from power-down; 20 gave the same settle times within
 * 0.01 ns at tt_27 and ss_m40 for a fifth more time
-tran 11.57407407p 187n 0 11.57407407p
+tran 11.57407407p 175n 0 11.57407407p
 let out_v = v(out_p) - v(out_n)
 
 * second opinion on the cold start: the envelope from the peaks of each period,

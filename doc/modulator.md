@@ -39,7 +39,7 @@ trim/codes.csv. Every mismatch sample takes the tt_27 code (review D2).
 |---|---|---|
 | states | .op and .ac at 5.4 GHz of the 16 states in one deck, set with alter and no reset, the first state repeated last | supply_ma, ratio, ratio_i, ratio_q, evm_8psk_pct, evm_16qam_pct, gain_db, need_8psk, need_16psk, repeat_pct |
 | trim | .ac of both vectors large and both small, each with b0 low and high, at each of the 16 codes | trim_code, trim_margin, code_drift, ratio_range, and each code's ratio and larger EVM |
-| wakeup | .ac and a .tran of 187 ns at 16 points a carrier period from power-down with both vectors small, en low for 5 ns at 62 ns and for 20 ns at 117 ns | settle_ns, wake_ns, rewake_ns, control_settle_ns, b2_v, b3_v |
+| wakeup | .ac and a .tran of 175 ns at 16 points a carrier period from power-down with both vectors small, en low for 5 ns at 58 ns and for 20 ns at 109 ns | settle_ns, wake_ns, rewake_ns, control_settle_ns, b2_v, b3_v |
 | powerdown | .op with en low in each of the 16 states | idd_ua, listed in the bench's as_printed (review M1) |
 
 The states bench measures with bench/evm.tcl, the same code that measured the core
