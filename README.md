@@ -162,35 +162,46 @@ low-supply rows are in CI. doc/modulator.md lists what these runs gave.
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores. `bash .ci/run` on a clean clone
-of commit bf11b2e with an empty HOME, held to two cores with `taskset -c 0,1`, took
-2,731 s (45.5 min) and printed these step times. The bench lines are the CPU time of their
-run folders in that run, two of which run at once.
+CI must end within 60 minutes on a machine of two cores, and it does not yet: `bash
+.ci/run` on a clean clone of commit e89634f with an empty HOME, held to two cores with
+`taskset -c 0,1`, took 4,658 s (77.6 min) and printed these step times. The bench lines
+are the CPU time of their run folders in that run, two of which run at once. The overrun
+is listed in signoff/pending.
 
 | Step | Time on two cores |
 |---|---|
-| make (every layout, then `signoff run` on both configurations) | 2,329 s |
-| of which signoff's spec check of the modulator, as it prints it | 1,875 s |
-| of which signoff's faults, seven entries, as it prints it | 438 s |
-| make check (ring check and the test suite, serial) | 401 s |
-| total | 2,731 s |
+| make (every layout, then `signoff run` on both configurations) | 4,355 s |
+| of which signoff's spec check of the modulator, as it prints it | 2,456 s |
+| of which signoff's faults, ten entries, as it prints it | 1,884 s |
+| make check (ring check and the test suite, a file per core) | 302 s |
+| total | 4,658 s |
 
 | Bench in the spec check | Runs | CPU time |
 |---|---|---|
-| core_wakeup | 9 (7 corners, 2 at 1.08 V) | 1,139 s, 127 s a run |
-| core_states | 47 (7 corners, 40 samples) | 962 s |
-| ota_tails | 47 | 378 s |
-| levels | 9 | 286 s |
-| ladder | 9 | 286 s |
-| bias | 7 | 275 s |
-| buffer | 7 | 199 s |
-| vga_ota | 9 | 156 s |
-| ota_array | 47 | 47 s |
-| buffer_offset | 40 | 11 s |
+| wakeup | 9 (7 corners, 2 at 1.08 V) | 1,438 s, 160 s a run |
+| states | 47 (7 corners, 40 samples) | 1,025 s, 21.8 s a run |
+| trim | 7 | 517 s |
+| ota_tails | 47 | 364 s |
+| levels | 9 | 338 s |
+| bias | 9 | 327 s |
+| ladder | 9 | 301 s |
+| vga_ota | 9 | 216 s |
+| buffer | 7 | 196 s |
+| powerdown | 7 | 81 s |
+| ota_array | 47 | 48 s |
+| bias_spread | 40 | 16 s |
+| buffer_offset | 40 | 12 s |
 
-The core's wake-up bench added about 590 s to the spec check. Its first version ran
-237 ns and took about 175 s a run; the 187 ns run of commit 62db443 gives the same figures
-within 0.2 ns for the cold start (doc/modulator_core.md).
+The faults run several at once, so their run folders overlap. The two buffer-tail entries
+on the block's wake-up rows (buffer_tail_wake and buffer_tail_control) each rerun the
+wakeup bench at the seven corners and take about two thirds of the fault time, about
+20 minutes, which is the whole overrun. The block's benches were made cheaper before this
+run: each state's operating point comes from its .ac alone, which halves the solves of
+the states bench, the trim bench runs no .op, the wake-up .tran takes 16 points
+a carrier period in place of 20 and runs 175 ns in place of 187, and make check runs a
+test file per core (401 s serial at commit bf11b2e). At 12 points a period the envelope
+reads 6 % off its .ac phasor, past the measure's 5 %, so 16 is the coarsest step that the
+measure allows.
 
 ## Studies
 

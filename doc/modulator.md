@@ -37,15 +37,17 @@ trim/codes.csv. Every mismatch sample takes the tt_27 code (review D2).
 
 | Bench | Runs | Prints |
 |---|---|---|
-| states | .op and .ac at 5.4 GHz of the 16 states in one deck, set with alter and no reset, the first state repeated last | supply_ma, ratio, ratio_i, ratio_q, evm_8psk_pct, evm_16qam_pct, gain_db, need_8psk, need_16psk, repeat_pct |
+| states | .ac at 5.4 GHz of the 16 states in one deck, set with alter and no reset, the first state repeated last | supply_ma, ratio, ratio_i, ratio_q, evm_8psk_pct, evm_16qam_pct, gain_db, need_8psk, need_16psk, repeat_pct |
 | trim | .ac of both vectors large and both small, each with b0 low and high, at each of the 16 codes | trim_code, trim_margin, code_drift, ratio_range, and each code's ratio and larger EVM |
 | wakeup | .ac and a .tran of 175 ns at 16 points a carrier period from power-down with both vectors small, en low for 5 ns at 58 ns and for 20 ns at 109 ns | settle_ns, wake_ns, rewake_ns, control_settle_ns, b2_v, b3_v |
 | powerdown | .op with en low in each of the 16 states | idd_ua, listed in the bench's as_printed (review M1) |
 
 The states bench measures with bench/evm.tcl, the same code that measured the core
 alone. gain_db takes the states with both vectors large, the worst quadrant, with only
-in_ip and in_qp driven (review S2). The trim bench's deck runs each state's .ac alone,
-because an .ac finds its own operating point and a .op before it doubled the run.
+in_ip and in_qp driven (review S2). Neither the states nor the trim deck runs a .op,
+because each .ac finds its own operating point and a .op before it doubled the run. The
+states deck sets keepopinfo, so each .ac leaves its operating point as a plot, and reads
+the supply current there.
 
 settle_ns is the latest of the three enables at which the output envelope is within 5 %
 of its final value for good, and control_settle_ns the latest at which b2 and b3 are both
@@ -88,8 +90,8 @@ at tt_27 (3.63 % and 3.47 % against 3.60 % and 3.48 %).
 
 ## Figures
 
-From `signoff sim signoff/modulator.toml states trim powerdown` and `... wakeup` on the
-schematics, 24 December 2026, on the tree of the commit that added this document.
+From the two-core CI run of 24 December 2026 on a clean clone of commit e89634f, on the
+schematics (signoff run, whose spec/values.csv holds every figure).
 
 | Row | Limit | tt_27 | tt_m40 | tt_125 | ff_m40 | ff_125 | ss_m40 | ss_125 |
 |---|---|---|---|---|---|---|---|---|
@@ -98,7 +100,7 @@ schematics, 24 December 2026, on the tree of the commit that added this document
 | evm_8psk, % | 5 | 3.60 | 3.59 | 3.61 | 3.63 | 3.44 | 3.56 | 3.59 |
 | evm_16qam, % | 5 | 3.48 | 3.49 | 3.47 | 3.46 | 3.64 | 3.53 | 3.49 |
 | gain, dB | -12 | -5.74 | -5.23 | -7.55 | -4.50 | -6.89 | -5.69 | -8.06 |
-| wake_up, ns | 50 | 23.1 | 23.5 | 22.4 | 19.4 | 18.0 | 29.1 | 27.6 |
+| wake_up, ns | 50 | 23.1 | 23.5 | 22.4 | 19.5 | 18.0 | 29.1 | 27.4 |
 | control_settling, ns | 30 | 17.3 | 15.6 | 19.8 | 13.9 | 16.0 | 19.7 | 23.5 |
 | power_down_current, uA | 5 | 0.022 | 0.005 | 1.03 | 0.022 | 3.71 | 0.001 | 0.31 |
 | trim_margin, codes | 1 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
@@ -111,12 +113,14 @@ Over the 40 mismatch samples at tt_27 the 8-PSK EVM reaches 4.02 % and the 16-QA
 0.188 mA sigma against the own row's 0.16 mA (F24), which stays open.
 
 At 1.08 V the envelope settles in 36.5 ns at ss_m40 and the restarts in 26.1 ns, inside
-40 ns, but b2 and b3 take 31.9 ns there against 30 ns, because the buffers start more
+40 ns, but b2 and b3 take 32.1 ns there against 30 ns, because the buffers start more
 slowly at low supply (F26). control_settling_low_supply is an own row on the same runs
 and is open in signoff/pending.
 
-The restarts after 5 ns and 20 ns of power-down settle in at most 21.8 ns (ss_125), and
-b2 and b3 after a restart in at most 23.5 ns.
+The restarts after 5 ns and 20 ns of power-down settle in at most 26.3 ns (ss_m40, the
+restart after 20 ns), and b2 and b3 after a restart in at most 23.5 ns. That restart
+depends on how long the block was on before it: with 50 ns on in place of 46 (the bench's
+first, 187 ns long version) it read 20.9 ns.
 
 Against the plan's wake-up table, at the worst of the seven corners:
 
@@ -231,4 +235,8 @@ in signoff/pending.
 
 ## CI time
 
-CITIME
+On two cores (the run above, README), the block's benches take 3,061 s of CPU time of the
+spec check's 4,880 s: wakeup 1,438 s (160 s a run), states 1,025 s (21.8 s a run), trim
+517 s and powerdown 81 s. The wakeup bench reruns in the two buffer-tail fault entries,
+about 20 minutes of the 31 that the faults take, which puts CI at 77.6 minutes against
+60. That overrun is open in signoff/pending.
