@@ -156,7 +156,8 @@ crossings`, plain ngspice, at the code of the transistor corner).
 Every binding row holds in these cases. The code is set at 1.2 V, and at ff_125 and
 1.08 V the search would pick one code lower; the recorded code still gives 2.669.
 
-The wake-up bench at the four crossings settles in 22.0 to 29.8 ns (mos_ff with rppd and
+The wake-up bench (its 187 ns version at 20 points a period) at the four crossings
+settles in 22.0 to 29.8 ns (mos_ff with rppd and
 cap_cmim at wcs, -40 C, the slowest), the restarts in at most 23.3 ns, and b2 and b3 in
 at most 22.8 ns, all inside their rows.
 
@@ -212,21 +213,22 @@ The level drivers take 1.02 uA of it (F21), the largest single branch.
 | Entry | Patch | Row | Without the fault | With it |
 |---|---|---|---|---|
 | quarter_switch | one straight switch of switch_quad at a quarter width | evm_16qam | at most 3.64 % | 9.65 to 11.39 %, caught at every corner |
-| buffer_tail_control | both input-pair tails of class_ab_buffer at a fifth | control_settling | at most 23.5 ns | 25.9 ns (ff_125) to the whole 50 ns segment (ss_m40), caught at five corners |
+| buffer_tail_control | both input-pair tails of class_ab_buffer at a fifth | control_settling | at most 23.5 ns | 25.9 ns (ff_125) to the whole segment (ss_m40), caught at five corners |
 | buffer_tail_wake | the same | wake_up | at most 29.1 ns | at most 29.6 ns, not caught |
 | buffer_tail_slew, buffer_tail_settle | the same | buffer_slew, buffer_settle | | caught on the buffer bench (doc/control.md) |
 | bias_restart | the reset of the kick delay removed | bias_restart | at most 0.35 ns | at most 0.21 ns, not caught |
 
-The faulted buffers bring b2 within 1 % after 25.9 ns at ff_125 and not within the 50 ns
-segment at ss_m40, but with both vectors
-small the envelope needs b2 only within about 94 mV (review D3), which they reach 20 to
-27 ns after en (tt_27 to ss_m40, from the faulted runs' records), so the envelope moves by
-at most 0.56 ns. The buffer is not slowed to make the
-entry fail, and buffer_tail_wake is listed in signoff/pending with both figures. A level
-that has not settled by the end of its segment counts as the whole segment, so at ss_m40
-the faulted control_settle_ns reads 50 ns. The figures with the fault come from
-`signoff sim ... wakeup` on a copy with tests/faults/buffer_tail.patch applied, at
-20 points a carrier period, before the bench moved to 16.
+The faulted buffers bring b2 within 1 % after 25.9 ns at ff_125 and not within the
+segment at ss_m40. With both vectors small the envelope needs b2 only within about 94 mV
+(review D3), which they reach 20 to 27 ns after en (tt_27 to ss_m40, from the faulted
+runs' records), so the envelope moves by at most 0.56 ns. The buffer is not slowed to make
+the entry fail, and buffer_tail_wake is listed in signoff/pending with both figures. A
+level that has not settled by the end of its segment counts as the whole segment, so at
+ss_m40 the faulted control_settle_ns reads the segment's length: 50 ns in the run above,
+56 ns in the CI run of the 175 ns bench, where buffer_tail_control is caught at five
+corners with 25.9 to 56.0 ns. The figures in the table come from `signoff sim ... wakeup`
+on a copy with tests/faults/buffer_tail.patch applied, at 20 points a carrier period and
+187 ns, before the bench moved to 16 points and 175 ns.
 
 bias_restart, the first planted case of the reference, no longer fails since the
 reference's second version (review W2): its start pulse and preset restart the loops on
