@@ -165,8 +165,8 @@ low-supply rows are in CI. doc/modulator.md lists what these runs gave.
 CI must end within 60 minutes on a machine of two cores, and it does not yet: `bash
 .ci/run` on a clean clone of commit e89634f with an empty HOME, held to two cores with
 `taskset -c 0,1`, took 4,658 s (77.6 min) and printed these step times. The bench lines
-are the CPU time of their run folders in that run, two of which run at once. The overrun
-is listed in signoff/pending.
+are the CPU time of their run folders in that run, two of which run at once. The locked
+pending list takes no row for CI time, so the overrun is recorded here.
 
 | Step | Time on two cores |
 |---|---|

@@ -241,4 +241,4 @@ On two cores (the run above, README), the block's benches take 3,061 s of CPU ti
 spec check's 4,880 s: wakeup 1,438 s (160 s a run), states 1,025 s (21.8 s a run), trim
 517 s and powerdown 81 s. The wakeup bench reruns in the two buffer-tail fault entries,
 about 20 minutes of the 31 that the faults take, which puts CI at 77.6 minutes against
-60. That overrun is open in signoff/pending.
+60. That overrun is open (README, CI time).
