@@ -11,9 +11,6 @@ namespace eval envelope {
     variable period [expr {1.0 / 5.4}]
     variable band 0.05
     variable final_periods 20
-
-    # band of b2 and b3 about their final levels
-    variable control_band 0.01
 }
 
 # Amplitude of each whole carrier period from a one-bin DFT, as start, end and

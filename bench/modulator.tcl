@@ -56,8 +56,8 @@ proc modulator::read_codes {path} {
 
 # Trim code of the corner that signoff runs; mismatch samples use the typical corner's
 proc modulator::corner_code {path} {
-    set codes [read_codes $path]
     set corner [env SIGNOFF_CORNER]
+    set codes [read_codes $path]
     if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
         set corner tt_27
     }
@@ -130,7 +130,6 @@ proc modulator::supply_ma {states} {
 # Print the figures of the states bench
 proc modulator::states {} {
     variable root
-    env SIGNOFF_DIR
     set code [corner_code [file join $root trim codes.csv]]
     set states [evm::read [simulate states $code states.txt]]
     set figures [evm::figures [dict get $states phasors]]
@@ -302,7 +301,6 @@ proc modulator::trim {} {
 # Print the figures of the wake-up bench
 proc modulator::wakeup {} {
     variable root
-    env SIGNOFF_DIR
     set code [corner_code [file join $root trim codes.csv]]
     simulate wakeup $code wakeup.txt
     dict for {name value} [envelope::figures [file normalize [env SIGNOFF_DIR]]] {
@@ -357,7 +355,6 @@ proc modulator::worst_powerdown {currents} {
 # Print the figures of the power-down bench
 proc modulator::powerdown {} {
     variable root
-    env SIGNOFF_DIR
     set code [corner_code [file join $root trim codes.csv]]
     set currents [read_powerdown [simulate powerdown $code powerdown.txt]]
     lassign [worst_powerdown $currents] worst state
