@@ -5,12 +5,12 @@ xdut vdd 0 en tail_i tail_q steer_i steer_q tia buf_i buf_q shift_ip shift_in
 
 * supply through an ammeter, and the master diode's return through another, so
 * that the reference is read at the master line; in the transient en rises at
-* 2 ns, is low for 5 ns at 60 ns and for 20 ns at 110 ns
+* 2 ns, is low for 5 ns at 48 ns, for 20 ns at 99 ns and for 1 ns at 165 ns
 vsupply supply 0 {vdd}
 vcell supply vdd 0
 vmaster vssm 0 0
-ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 60n {vdd} 60.1n 0 65n 0 65.1n {vdd}
-+ 110n {vdd} 110.1n 0 130n 0 130.1n {vdd})
+ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 48n {vdd} 48.1n 0 53n 0 53.1n {vdd}
++ 99n {vdd} 99.1n 0 119n 0 119.1n {vdd} 165n {vdd} 165.1n 0 166n 0 166.1n {vdd})
 
 * each tail output into an OTA's tail mirror, its pair sources at 0.25 V and
 * its trim lines at an even split
@@ -78,19 +78,21 @@ foreach sink vsteeri vsteerq vtia vbufi vbufq vship vshin vshqp vshqn
   alter $sink dc = 0.6
 end
 
-* wake-up from en rising at 2 ns, and the restarts at 65 and 130 ns
-tran 20p 190n
+* wake-up from en rising at 2 ns, and the restarts at 53, 119 and 166 ns, each
+* after 46 ns on. The 50 ps step reads every figure within 0.05 ns of a 20 ps step,
+* and the last segment runs 30 ns, past the closing of the wake window
+tran 50p 196n
 let iref = -(i(vbufi) + i(vbufq)) / 2
 let iunit = -i(vp1)
-meas tran fref find iref at=59n
-meas tran funit find iunit at=59n
+meas tran fref find iref at=47n
+meas tran funit find iunit at=47n
 let eref = abs(iref / fref - 1)
 let eunit = abs(iunit / funit - 1)
 meas tran kick_end when v(xdut.kick) = 0.6 fall = 1
 meas tran wake_end when v(wake) = 0.6 fall = 1
-meas tran t_start when eref = 0.1 fall = last from = 2n to = 59n
-meas tran t_settle when eref = 0.01 fall = last from = 2n to = 59n
-meas tran t_unit when eunit = 0.01 fall = last from = 2n to = 59n
+meas tran t_start when eref = 0.1 fall = last from = 2n to = 47n
+meas tran t_settle when eref = 0.01 fall = last from = 2n to = 47n
+meas tran t_unit when eunit = 0.01 fall = last from = 2n to = 47n
 let kick_ns = (kick_end - 2n) * 1e9
 let window_ns = (wake_end - 2n) * 1e9
 let start_ns = (t_start - 2n) * 1e9
@@ -101,22 +103,34 @@ print kick_ns window_ns start_ns settle_ns tail_wake_ns tail_ready_ns
 
 * each restart: a reference that is not back within 10 % at the end of its
 * segment counts as the whole segment, so the row fails instead of losing a figure
-meas tran end_short find iref at=109n
-meas tran end_long find iref at=189n
-let restart_short_ns = (109n - 65n) * 1e9
-let restart_long_ns = (189n - 130n) * 1e9
+meas tran end_short find iref at=98n
+meas tran end_long find iref at=164n
+meas tran end_1ns find iref at=195n
+let restart_short_ns = (98n - 53n) * 1e9
+let restart_long_ns = (164n - 119n) * 1e9
+let restart_1ns_ns = (195n - 166n) * 1e9
 if abs(end_short / fref - 1) < 0.1
-  meas tran t_short when eref = 0.1 fall = last from = 65n to = 109n
-  let restart_short_ns = (t_short - 65n) * 1e9
+  meas tran t_short when eref = 0.1 fall = last from = 53n to = 98n
+  let restart_short_ns = (t_short - 53n) * 1e9
 end
 if abs(end_long / fref - 1) < 0.1
-  meas tran t_long when eref = 0.1 fall = last from = 130n to = 189n
-  let restart_long_ns = (t_long - 130n) * 1e9
+  meas tran t_long when eref = 0.1 fall = last from = 119n to = 164n
+  let restart_long_ns = (t_long - 119n) * 1e9
 end
-let restart_delay_ns = restart_short_ns - start_ns
-if restart_long_ns > restart_short_ns
-  let restart_delay_ns = restart_long_ns - start_ns
+if abs(end_1ns / fref - 1) < 0.1
+  meas tran t_1ns when eref = 0.1 fall = last from = 166n to = 195n
+  let restart_1ns_ns = (t_1ns - 166n) * 1e9
 end
-print restart_short_ns restart_long_ns restart_delay_ns
+
+* slowest of the three restarts against the cold start
+let restart_worst_ns = restart_short_ns
+if restart_long_ns > restart_worst_ns
+  let restart_worst_ns = restart_long_ns
+end
+if restart_1ns_ns > restart_worst_ns
+  let restart_worst_ns = restart_1ns_ns
+end
+let restart_delay_ns = restart_worst_ns - start_ns
+print restart_short_ns restart_long_ns restart_1ns_ns restart_delay_ns
 .endc
 .end

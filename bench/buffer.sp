@@ -6,12 +6,12 @@ xdut in out en buf_i buffer 0 class_ab_buffer
 xload out vref steer_i steer_s steer_c en supply 0 ota_steer
 cwire out 0 20f
 
-* supply, the buffer's own through an ammeter; en low for 5 ns at 100 ns and for
-* 20 ns at 200 ns
+* supply, the buffer's own through an ammeter; en low for 5 ns at 70 ns and for
+* 20 ns at 125 ns
 vsupply supply 0 {vdd}
 vbuffer supply buffer 0
-ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 100n {vdd} 100.1n 0 105n 0 105.1n {vdd}
-+ 200n {vdd} 200.1n 0 220n 0 220.1n {vdd})
+ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 70n {vdd} 70.1n 0 75n 0 75.1n {vdd}
++ 125n {vdd} 125.1n 0 145n 0 145.1n {vdd})
 
 * input at the level of code 7, vref at 5/24 of vdd
 vin in 0 dc {vdd*(5/24-0.5/60)} pwl(0 {vdd*(5/24-0.5/60)} 1 {vdd*(5/24-0.5/60)})
@@ -68,24 +68,26 @@ let pd_ua = i(vbuffer) * 1e6
 let out_pd_mv = v(out) * 1e3
 print pd_ua out_pd_mv
 
-* wake-up and restarts at code 7, then at the top of the trim range
+* wake-up and restarts at code 7, then at the top of the trim range, the restarts
+* watched for 50 ns each after the cold start's 68 ns
 alter @vin[pwl] = [ 0 $level 1 $level ]
-tran 50p 320n
+tran 100p 195n
 let en_v = v(en)
 let out_v = v(out)
 set wr_singlescale
 set wr_vecnames
 wrdata buffer_level.txt en_v out_v
 alter @vin[pwl] = [ 0 $top 1 $top ]
-tran 50p 320n
+tran 100p 195n
 let en_v = v(en)
 let out_v = v(out)
 wrdata buffer_top.txt en_v out_v
 
-* slew of a step from vss to the top of the trim range, enabled throughout
+* slew of a step from vss to the top of the trim range, enabled throughout and
+* settled from the operating point
 alter @ven[pwl] = [ 0 $vdd 1 $vdd ]
-alter @vin[pwl] = [ 0 0 20n 0 20.1n $top ]
-tran 20p 80n
+alter @vin[pwl] = [ 0 0 2n 0 2.1n $top ]
+tran 50p 37n
 let in_v = v(in)
 let out_v = v(out)
 wrdata buffer_step.txt in_v out_v

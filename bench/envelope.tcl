@@ -5,18 +5,22 @@ source [file join [file dirname [file normalize [info script]]] levels.tcl]
 
 namespace eval envelope {
     variable columns {time en_v out_v b2_v b3_v}
+    variable settled_columns {time out_v b2_v b3_v}
     variable operating {vdd_v ac_gain drive_v peaks_ns}
 
     # carrier period in ns, the settling band and the periods of the final value
     variable period [expr {1.0 / 5.4}]
     variable band 0.05
     variable final_periods 20
+
+    # b2 and b3 settle to 1 %, and every final value must lie within 1 % of the
+    # settled record's
+    variable control_band 0.01
+    variable match 0.01
 }
 
-# Amplitude of each whole carrier period from a one-bin DFT, as start, end and
-# amplitude; the record must be on a uniform grid of a whole number of points a
-# period, as ngspice's linearize leaves it
-proc envelope::amplitudes {times values period} {
+# Step of a record in ns, which must be uniform
+proc envelope::step {times} {
     set count [llength $times]
     if {$count < 2} {
         error "envelope: a record of $count points has no period"
@@ -29,6 +33,15 @@ proc envelope::amplitudes {times values period} {
         }
         set before $time
     }
+    return $step
+}
+
+# Amplitude of each whole carrier period from a one-bin DFT, as start, end and
+# amplitude; the record must be on a uniform grid of a whole number of points a
+# period, as ngspice's linearize leaves it
+proc envelope::amplitudes {times values period} {
+    set count [llength $times]
+    set step [step $times]
     set points [expr {$period / $step}]
     set whole [expr {round($points)}]
     if {abs($points - $whole) > 1e-3 || $whole < 4} {
@@ -57,13 +70,107 @@ proc envelope::amplitudes {times values period} {
     return $periods
 }
 
+# Amplitudes in mV of the out_v column of a record in V
+proc envelope::output_periods {record} {
+    variable period
+    set output {}
+    foreach value [dict get $record out_v] {
+        lappend output [expr {1e3 * $value}]
+    }
+    return [amplitudes [dict get $record time] $output $period]
+}
+
+# Mean of the samples from start up to, not including, end
+proc envelope::mean {times values start end} {
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $start - 1e-6 && $time < $end - 1e-6} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error [format "envelope: no samples from %.6g to %.6g ns" $start $end]
+    }
+    return [expr {$sum / $count}]
+}
+
+# Settled envelope, b2 and b3 from the record with en high throughout: the means
+# over its last periods. The block has settled there if the envelope's last periods
+# agree within a fifth of its band and b2 and b3 move less than a fifth of theirs
+# from the periods before. Returns a dict with steady 0 and a reason if not.
+proc envelope::settled {path} {
+    variable settled_columns
+    variable final_periods
+    variable band
+    variable control_band
+    set record [levels::record $path $settled_columns]
+    set times [dict get $record time]
+    set periods [output_periods $record]
+    if {[llength $periods] < 2 * $final_periods} {
+        error [format "envelope: %s holds %d whole periods, fewer than %d" \
+            $path [llength $periods] [expr {2 * $final_periods}]]
+    }
+
+    # average the envelope over the last periods
+    set last {}
+    foreach period [lrange $periods end-[expr {$final_periods - 1}] end] {
+        lappend last [lindex $period 2]
+    }
+    set envelope [expr {[tcl::mathop::+ {*}$last] / $final_periods}]
+    set spread [expr {[tcl::mathfunc::max {*}$last] - [tcl::mathfunc::min {*}$last]}]
+    set settled [dict create envelope $envelope steady 1 reason "" \
+        spread_pct [expr {$envelope > 0.0 ? 100.0 * $spread / $envelope : 100.0}] drift_pct 0.0]
+    if {$envelope <= 0.0} {
+        dict set settled steady 0
+        dict set settled reason "its output never started"
+    } elseif {$spread > $band / 5.0 * $envelope} {
+        dict set settled steady 0
+        dict set settled reason [format "its envelope spreads by %.3g %% over its last %d periods" \
+            [dict get $settled spread_pct] $final_periods]
+    }
+
+    # average b2 and b3 over the same periods and the periods before
+    set middle [lindex $periods end-[expr {$final_periods - 1}] 0]
+    set earliest [lindex $periods end-[expr {2 * $final_periods - 1}] 0]
+    set end [lindex $periods end 1]
+    foreach net {b2 b3} {
+        set values [dict get $record ${net}_v]
+        set level [mean $times $values $middle $end]
+        set before [mean $times $values $earliest $middle]
+        dict set settled $net $level
+        if {$level <= 0.0} {
+            set drift 100.0
+        } else {
+            set drift [expr {100.0 * abs($level - $before) / $level}]
+        }
+        dict set settled drift_pct [expr {max([dict get $settled drift_pct], $drift)}]
+        if {![dict get $settled steady]} {
+            continue
+        }
+        if {$level <= 0.0} {
+            dict set settled steady 0
+            dict set settled reason [format "its %s is %.6g V, not above vss" $net $level]
+        } elseif {$drift > 100.0 * $control_band / 5.0} {
+            dict set settled steady 0
+            dict set settled reason [format "its %s moves %.3g %% over its last %d periods" \
+                $net $drift $final_periods]
+        }
+    }
+    dict set settled step [step $times]
+    return $settled
+}
+
 # Settle time of the periods wholly inside start to end: the end of the last
 # period outside the band about the final value, the mean of the last periods.
-# Returns the time from start and the final value. The last periods must agree
-# within a fifth of the band, or the envelope has no final value to settle to.
-proc envelope::settle {periods start end} {
+# Returns the time from start and the final value. If the last periods spread by
+# more than a fifth of the band, or the final value is not within 1 % of the
+# settled envelope, the segment has not settled and counts as its whole length.
+proc envelope::settle {segment periods start end settled} {
     variable band
     variable final_periods
+    variable match
     set inside {}
     foreach period $periods {
         lassign $period first last
@@ -75,6 +182,7 @@ proc envelope::settle {periods start end} {
         error [format "envelope: %d whole periods from %.6g to %.6g ns, fewer than %d" \
             [llength $inside] $start $end [expr {2 * $final_periods}]]
     }
+    set length [expr {$end - $start}]
 
     # average the last periods
     set last {}
@@ -82,13 +190,16 @@ proc envelope::settle {periods start end} {
         lappend last [lindex $period 2]
     }
     set final [expr {[tcl::mathop::+ {*}$last] / $final_periods}]
-    if {$final <= 0.0} {
-        error [format "envelope: the final amplitude from %.6g ns is %.6g, not positive" $start $final]
-    }
     set spread [expr {[tcl::mathfunc::max {*}$last] - [tcl::mathfunc::min {*}$last]}]
     if {$spread > $band / 5.0 * $final} {
-        error [format "envelope: the output never settled from %.6g ns, its last %d periods spread by %.3g %%" \
-            $start $final_periods [expr {100.0 * $spread / $final}]]
+        puts stderr [format "envelope: the %s envelope never settled, its last %d periods spread by %.3g %%; counted as its whole %.6g ns" \
+            $segment $final_periods [expr {$final > 0.0 ? 100.0 * $spread / $final : 100.0}] $length]
+        return [list $length $final]
+    }
+    if {abs($final - $settled) > $match * $settled} {
+        puts stderr [format "envelope: the %s envelope settles at %.6g mV, %.3g %% off the settled %.6g mV; counted as its whole %.6g ns" \
+            $segment $final [expr {100.0 * ($final - $settled) / $settled}] $settled $length]
+        return [list $length $final]
     }
 
     # find the last period outside the band
@@ -105,17 +216,22 @@ proc envelope::settle {periods start end} {
 }
 
 # Settle time of b2 or b3 in one segment, to 1 % of its mean over the segment's
-# last 10 ns. A level still outside the band at the end counts as its whole segment,
-# as the bias bench counts a restart that never comes; every segment of the bench is
-# longer than the control_settling row.
-proc envelope::control_settle {name times values start end} {
+# last 10 ns. A level whose mean is not within 1 % of the settled record's, or
+# that is still outside its band at the end, counts as its whole segment; every
+# segment of the bench is longer than the control_settling row.
+proc envelope::control_settle {name segment times values start end settled} {
+    variable match
     set final [levels::final $times $values $end]
-    if {$final <= 0.0} {
-        error [format "envelope: %s settles at %.6g V from %.6g ns, not above vss" $name $final $start]
+    set length [expr {$end - $start}]
+    if {abs($final - $settled) > $match * $settled} {
+        puts stderr [format "envelope: %s settles at %.6g V in %s, %.3g %% off the settled %.6g V; counted as its whole %.6g ns" \
+            $name $final $segment [expr {100.0 * ($final - $settled) / $settled}] $settled $length]
+        return [list $length $final]
     }
     lassign [levels::settle $times $values $start $end $final] time entered
     if {!$entered} {
-        puts stderr [format "envelope: %s never settled within 1 %% from %.6g ns" $name $start]
+        puts stderr [format "envelope: %s never settled within 1 %% in %s; counted as its whole %.6g ns" \
+            $name $segment $length]
     }
     return [list $time $final]
 }
@@ -124,44 +240,50 @@ proc envelope::control_settle {name times values start end} {
 proc envelope::figures {folder} {
     variable columns
     variable operating
-    variable period
-    variable band
-    set settled [phasor::named envelope [file join $folder wakeup_ac.txt] $operating]
-    set vdd [dict get $settled vdd_v]
-    if {$vdd <= 0.0 || [dict get $settled drive_v] <= 0.0 || [dict get $settled ac_gain] <= 0.0} {
+    set operating_point [phasor::named envelope [file join $folder wakeup_ac.txt] $operating]
+    set vdd [dict get $operating_point vdd_v]
+    if {$vdd <= 0.0 || [dict get $operating_point drive_v] <= 0.0
+            || [dict get $operating_point ac_gain] <= 0.0} {
         error "envelope: $folder: vdd_v, drive_v and ac_gain must be positive"
     }
     set path [file join $folder wakeup.txt]
     set record [levels::record $path $columns]
     set times [dict get $record time]
     set segments [levels::segments $path $times [dict get $record en_v] $vdd]
+    set settled [settled [file join $folder wakeup_settled.txt]]
 
-    # amplitudes in mV, settled in each segment
-    set output {}
-    foreach value [dict get $record out_v] {
-        lappend output [expr {1e3 * $value}]
+    # hold both records to one step, so that the step's amplitude error cancels
+    set step [step $times]
+    if {abs([dict get $settled step] - $step) > 1e-3 * $step} {
+        error [format "envelope: %s: the settled record's step of %.6g ns is not the wake-up record's %.6g ns" \
+            $folder [dict get $settled step] $step]
     }
-    set periods [amplitudes $times $output $period]
+    if {![dict get $settled steady]} {
+        puts stderr "envelope: the settled record never settled, [dict get $settled reason]; every segment counts as its whole length"
+    }
+
+    # settle the envelope, b2 and b3 in each segment
+    set periods [output_periods $record]
     foreach {segment start end} $segments {
-        lassign [settle $periods $start $end] settles($segment) finals($segment)
+        set length [expr {$end - $start}]
+        lassign [settle $segment $periods $start $end [dict get $settled envelope]] \
+            settles($segment) finals($segment)
         set controls($segment) 0.0
         foreach net {b2 b3} {
-            lassign [control_settle $net $times [dict get $record ${net}_v] $start $end] \
-                time levels($net,$segment)
+            lassign [control_settle $net $segment $times [dict get $record ${net}_v] $start $end \
+                [dict get $settled $net]] time levels($net,$segment)
             set controls($segment) [expr {max($controls($segment), $time)}]
+        }
+        if {![dict get $settled steady]} {
+            set settles($segment) $length
+            set controls($segment) $length
         }
     }
 
-    # hold every segment to the .ac phasor of the same state, so that a block that
-    # never starts or settles elsewhere has no settle time
-    set expected [expr {1e3 * [dict get $settled drive_v] * [dict get $settled ac_gain]}]
-    foreach segment {cold restart_short restart_long} {
-        set gaps($segment) [expr {($finals($segment) - $expected) / $expected}]
-        if {abs($gaps($segment)) > $band} {
-            error [format "envelope: %s: the %s envelope settles at %.6g mV, %.3g %% off the .ac phasor's %.6g mV" \
-                $folder $segment $finals($segment) [expr {100.0 * $gaps($segment)}] $expected]
-        }
-    }
+    # compare the settled envelope with the .ac phasor of the same state
+    set expected [expr {1e3 * [dict get $operating_point drive_v] * [dict get $operating_point ac_gain]}]
+    set gap [expr {100.0 * ([dict get $settled envelope] - $expected) / $expected}]
+
     set figures [dict create]
     dict set figures settle_ns [expr {max($settles(cold), $settles(restart_short), $settles(restart_long))}]
     dict set figures wake_ns $settles(cold)
@@ -174,9 +296,12 @@ proc envelope::figures {folder} {
     dict set figures b2_v $levels(b2,cold)
     dict set figures b3_v $levels(b3,cold)
     dict set figures wake_final_mv $finals(cold)
+    dict set figures wake_settled_mv [dict get $settled envelope]
+    dict set figures wake_settled_spread_pct [dict get $settled spread_pct]
+    dict set figures wake_settled_drift_pct [dict get $settled drift_pct]
     dict set figures wake_ac_mv $expected
-    dict set figures wake_ac_gap_pct [expr {100.0 * $gaps(cold)}]
-    dict set figures wake_peaks_ns [dict get $settled peaks_ns]
+    dict set figures wake_ac_gap_pct $gap
+    dict set figures wake_peaks_ns [dict get $operating_point peaks_ns]
     return $figures
 }
 

@@ -10,11 +10,11 @@ xotaq pad_qp pad_qn chan_qp chan_qn 0 b2 vref en wakeb vcm tail_q steer_q shift_
 + shift_qn supply 0 vga_ota
 
 * supply, the drivers' own through an ammeter; en low for 5 ns at 100 ns and for
-* 20 ns at 200 ns
+* 20 ns at 155 ns
 vsupply supply 0 {vdd}
 vdrivers supply drivers 0
 ven en 0 dc 0 pwl(0 0 2n 0 2.1n {vdd} 100n {vdd} 100.1n 0 105n 0 105.1n {vdd}
-+ 200n {vdd} 200.1n 0 220n 0 220.1n {vdd})
++ 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
 
 * driver outputs through ammeters onto the level nets
 vmcm cm_out vcm 0
@@ -45,7 +45,7 @@ xwsp vquad wake sum_p 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xwsn vquad wake sum_n 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xcsp sum_p tia_in cap_cmim w=36.5e-6 l=36.5e-6
 xcsn sum_n tia_in cap_cmim w=36.5e-6 l=36.5e-6
-vtiain tia_in 0 pwl(0 0 2n 0 7n 0.6 100n 0.6 105n 0 110n 0.6 200n 0.6 205n 0 220n 0 225n 0.6)
+vtiain tia_in 0 pwl(0 0 2n 0 7n 0.6 100n 0.6 105n 0 110n 0.6 155n 0.6 160n 0 175n 0 180n 0.6)
 
 * the rest of the reference's sinks held at 0.6 V
 vtia tia 0 0.6
@@ -62,8 +62,10 @@ let vdd_v = v(supply)
 echo "vdd_v $&vdd_v" > levels_op.txt
 echo "pd_ua $&pd_ua" >> levels_op.txt
 
-* cold start, then restarts after 5 and 20 ns of power-down
-tran 50p 320n
+* cold start, then restarts after 5 and 20 ns of power-down, each watched for 50 ns;
+* the cold segment keeps its 98 ns, because at ss_m40 and 1.08 V vquad still creeps
+* by 0.1 % at 60 ns
+tran 50p 225n
 meas tran tap_cm_v avg v(cm_tap) from=90n to=100n
 meas tran vcm_v avg v(vcm) from=90n to=100n
 meas tran tap_quad_v avg v(quad_tap) from=90n to=100n

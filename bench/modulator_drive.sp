@@ -11,8 +11,11 @@ vammeter supply block 0
 * en is steady for .op and .ac; in .tran it rises at 2 ns, is low for 5 ns at 58 ns
 * and for 20 ns at 109 ns. Each high segment outlasts the row that reads it (50 ns
 * cold, 40 ns restarts) by the 20 carrier periods that the envelope's final value takes.
-ven en 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 58n {vdd} 58.1n 0 63n 0 63.1n {vdd}
-+ 109n {vdd} 109.1n 0 129n 0 129.1n {vdd})
+* The wakeup deck sets en_low to 1 for a .tran with en high throughout.
+.param en_low = 0
+ven en 0 dc {vdd} pwl(0 {vdd * en_low} 2n {vdd * en_low} 2.1n {vdd} 58n {vdd}
++ 58.1n {vdd * en_low} 63n {vdd * en_low} 63.1n {vdd}
++ 109n {vdd} 109.1n {vdd * en_low} 129n {vdd * en_low} 129.1n {vdd})
 
 * control bits, and the trim code t3 to t0 as 1.2 V CMOS levels
 .param trim_t0 = {trim_code - 2 * floor(trim_code / 2)}

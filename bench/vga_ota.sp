@@ -77,18 +77,18 @@ set vddv = "$&vdd_v"
 set vrefv = "$&vref_v"
 shell rm -f vga_ota_levels.txt
 
-* sixteen ladder levels: operating point, then the large and the small state
+* sixteen ladder levels: the large state, with the branches read at its operating
+* point, then the small state
 set code = 0
 repeat 16
   let level = $vrefv + ($code - 7.5) * $vddv / 60
   set levelv = "$&level"
   alter vb2 dc = $levelv
   alter vsel dc = $vddv
-  op
+  ac lin 1 5.4e9 5.4e9
   let straight = @n.xgsteers.nsg13_lv_nmos[ids]
   let crossed = @n.xgsteerc.nsg13_lv_nmos[ids]
   set branches = "$&straight $&crossed"
-  ac lin 1 5.4e9 5.4e9
   let gm = (i(vprobep) - i(vproben)) / (v(in_p) - v(in_n))
   let lr = real(gm)
   let li = imag(gm)

@@ -5,9 +5,9 @@ Wake-up: envelope, b2 and b3 from power-down and after 5 and 20 ns low, vectors 
 
 .control
 set num_threads=1
-shell rm -f wakeup_ac.txt wakeup.txt
+shell rm -f wakeup_ac.txt wakeup.txt wakeup_settled.txt
 
-* settled phasor of the state, for a check of the envelope's final value
+* phasor of the state, printed against the settled envelope
 echo "vdd_v $&supply_v" > wakeup_ac.txt
 echo "drive_v $&drive_v" >> wakeup_ac.txt
 ac lin 1 5.4e9 5.4e9
@@ -58,5 +58,22 @@ linearize en_v out_v b2_v b3_v
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt en_v out_v b2_v b3_v
+
+* report the cost of each .tran
+rusage totiter traniter tranpoints accept rejected trantime
+
+* record the settled state with en high throughout, from the enabled operating point.
+* It keeps the long record's step, so both read the same amplitude error (F30). After
+* 12 ns the last 20 periods lie within 0.02 % of their mean at 40 ns at tt_27, ss_m40
+* and ss_125, at 1.2 and 1.08 V.
+alterparam en_low = 1
+reset
+tran 11.57407407p 12n 0 11.57407407p
+let out_v = v(out_p) - v(out_n)
+let b2_v = v(xdut.b2)
+let b3_v = v(xdut.b3)
+linearize out_v b2_v b3_v
+wrdata wakeup_settled.txt out_v b2_v b3_v
+rusage totiter traniter tranpoints accept rejected trantime
 .endc
 .end

@@ -4,6 +4,21 @@ source [file join $root bench envelope.tcl]
 set cases [file join $root tests cases wakeup]
 set carrier_period [expr {1.0 / 5.4}]
 
+# Lengths of the segments of the short timing, as the measure finds them on the
+# record's grid: about 19.96, 19.96 and 19.95 ns
+proc wakeup_lengths {name} {
+    global cases
+    set path [file join $cases $name wakeup.txt]
+    set record [levels::record $path $envelope::columns]
+    set lengths [dict create]
+    foreach {segment start end} [levels::segments $path [dict get $record time] \
+            [dict get $record en_v] 1.2] {
+        dict set lengths $segment [expr {$end - $start}]
+    }
+    return $lengths
+}
+lassign [dict values [wakeup_lengths clean]] cold_length short_length long_length
+
 proc wakeup_case {name} {
     global cases
     return [envelope::figures [file join $cases $name]]
@@ -52,7 +67,8 @@ check wakeup_clean {
     set figures [wakeup_case clean]
     set names {settle_ns wake_ns rewake_short_ns rewake_long_ns rewake_ns
         control_settle_ns control_wake_ns control_rewake_ns b2_v b3_v
-        wake_final_mv wake_ac_mv wake_ac_gap_pct wake_peaks_ns}
+        wake_final_mv wake_settled_mv wake_settled_spread_pct wake_settled_drift_pct
+        wake_ac_mv wake_ac_gap_pct wake_peaks_ns}
     if {[join [dict keys $figures]] ne [join $names]} {
         error "figures are [dict keys $figures]"
     }
@@ -76,8 +92,12 @@ check wakeup_clean {
     expect_near b2_v [dict get $figures b2_v] 0.24 0.0001
     expect_near b3_v [dict get $figures b3_v] 0.24 0.0001
 
-    # the final 3 mV against 0.02 V times 0.15 of the .ac phasor
+    # the final 3 mV against the settled record's constant 3 mV and 240 mV, and
+    # against 0.02 V times 0.15 of the .ac phasor
     expect_near wake_final_mv [dict get $figures wake_final_mv] 3.0 0.002
+    expect_near wake_settled_mv [dict get $figures wake_settled_mv] 3.0 1e-4
+    expect_near wake_settled_spread_pct [dict get $figures wake_settled_spread_pct] 0.0 0.01
+    expect_near wake_settled_drift_pct [dict get $figures wake_settled_drift_pct] 0.0 0.01
     expect_near wake_ac_mv [dict get $figures wake_ac_mv] 3.0 1e-9
     expect_near wake_ac_gap_pct [dict get $figures wake_ac_gap_pct] 0.0 0.07
     expect_near wake_peaks_ns [dict get $figures wake_peaks_ns] 6.0 0
@@ -108,9 +128,60 @@ foreach {test case expected} {
         control_settle_ns 29.7 0.01}
     control_never_counts_segment control_never {
         control_rewake_ns {86.0 - 66.05} 0.05}
+    slow_decay_counts_segment slow_decay {
+        wake_ns $cold_length 1e-6
+        rewake_ns {2.5 * log(20.0)} {$carrier_period / 2.0}}
+    never_counts_segment never {
+        wake_ns $cold_length 1e-6
+        settle_ns $cold_length 1e-6}
+    envelope_off_counts_segment envelope_off_past {
+        wake_ns $cold_length 1e-6
+        wake_final_mv 3.036 0.003}
+    envelope_off_inside envelope_off_inside {
+        wake_ns {2.0 * log(20.0)} {$carrier_period / 2.0}
+        wake_final_mv 3.024 0.003}
+    b2_off_counts_segment b2_off_past {
+        control_wake_ns $cold_length 1e-6
+        control_rewake_ns {1.2 * log(100.0)} 0.05
+        b2_v 0.24288 0.0001}
+    b2_off_inside b2_off_inside {
+        control_wake_ns {1.5 * log(100.0)} 0.05
+        b2_v 0.24192 0.0001}
+    b3_off_counts_segment b3_off_past {
+        control_wake_ns $cold_length 1e-6
+        control_rewake_ns {1.2 * log(100.0)} 0.05
+        b3_v 0.24288 0.0001}
+    b3_off_inside b3_off_inside {
+        control_wake_ns {1.5 * log(100.0)} 0.05
+        b3_v 0.24192 0.0001}
+    settled_spreads_counts_every_segment settled_spreads {
+        wake_ns $cold_length 1e-6
+        rewake_short_ns $short_length 1e-6
+        rewake_long_ns $long_length 1e-6
+        control_wake_ns $cold_length 1e-6
+        control_rewake_ns $short_length 1e-6
+        wake_settled_spread_pct {100.0 * 0.02 * 19 * $carrier_period / 3.0} 0.01}
+    settled_drifts_counts_every_segment settled_drifts {
+        wake_ns $cold_length 1e-6
+        rewake_long_ns $long_length 1e-6
+        control_settle_ns $cold_length 1e-6
+        wake_settled_drift_pct {100.0 * 0.5 * 20 * $carrier_period / 240.0} 0.01}
+    restart_never_comes no_restart {
+        rewake_long_ns $long_length 1e-6
+        rewake_short_ns {1.5 * log(10.0)} {$carrier_period / 2.0}}
+    ac_gap_is_printed ac_gap {
+        wake_ac_mv 4.0 1e-9
+        wake_ac_gap_pct -25.0 0.01
+        settle_ns {2.5 * log(20.0)} {$carrier_period / 2.0}}
 } {
     check wakeup_$test [list wakeup_expect $case $expected]
 }
+
+# a segment counted as its whole length runs from the half-vdd rise of en to where
+# en leaves 0.9 of vdd, 1.05 to 21.01 ns in the cold segment; the slow decay starts
+# 7 % high and ends 5 % high, so held to its own final value alone it reads settled
+# from the start, and the ramp that never settles spreads 2.3 % over its last 20
+# periods with its mean on the settled 3 mV
 
 # the limit cases rise straight from zero at en to 0.95 of final at 40.3 and
 # 39.7 ns, so within half a period the figure lies on the far side of the
@@ -121,12 +192,13 @@ foreach {test case expected} {
 # would read short
 
 foreach {test case pattern} {
-    never_settles never "*never settled*"
-    restart_never_comes no_restart "*restart_long envelope settles at*off the .ac phasor*"
     off_grid off_grid "*not a whole number*"
     garbled garbled "*not a finite number*"
     no_peaks no_peaks "*no peaks_ns*"
     missing_record missing "*cannot read*"
+    settled_missing settled_missing "*cannot read*wakeup_settled.txt"
+    settled_garbled settled_garbled "*wakeup_settled.txt*not a finite number"
+    settled_other_step settled_step "*settled record's step*"
 } {
     check wakeup_$test [list expect_error [list wakeup_case $case] $pattern]
 }
@@ -135,7 +207,84 @@ check wakeup_script_fails_on_garbled {
     expect_script_fails envelope.tcl [file join $cases garbled]
 }
 
+check wakeup_script_fails_on_garbled_settled {
+    expect_script_fails envelope.tcl [file join $cases settled_garbled]
+}
+
+# a segment counted as its whole length says why on stderr, and the script still
+# prints every figure and exits 0
+check wakeup_script_says_why {
+    set channel [open |[list tclsh [file join $root bench envelope.tcl] \
+        [file join $cases slow_decay] 2>@1]]
+    set text [read $channel]
+    if {[catch {close $channel} message]} {
+        error "the script failed: $message"
+    }
+    if {![string match "*the cold envelope settles at*counted as its whole*" $text]
+            || ![string match [format "*\nwake_ns = %.6g\n*" $::cold_length] $text]} {
+        error "the script printed '$text'"
+    }
+}
+
 check wakeup_script_prints_figures {
     expect_script_first_line envelope.tcl [file join $cases clean] \
         [format "settle_ns = %.6g" [dict get [wakeup_case clean] settle_ns]]
+}
+
+# A segment that the measure cannot decide reads its whole length, which is a figure
+# past the limit only where the segment outlasts the limit: each of the wakeup deck's
+# three segments of en high, from the en pwl of the drive circuit and the stop of the
+# record's .tran, against the locked wake_up row's limit
+proc wakeup_deck_segments {} {
+    global root
+    set handle [open [file join $root bench modulator_drive.sp]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\nven en 0 [^\n]*pwl\(([^)]*)\)} $text -> points]} {
+        error "modulator_drive.sp: no en pwl"
+    }
+    set points [string map {"\n+" " "} $points]
+    set pairs [regexp -all -inline {(\S+)\s+(\{[^\}]*\}|\S+)} $points]
+    set handle [open [file join $root bench wakeup.sp]]
+    set deck [read $handle]
+    close $handle
+    if {![regexp -line {^tran \S+ (\S+)n} $deck -> stop]} {
+        error "wakeup.sp: no record .tran"
+    }
+    set segments {}
+    set start {}
+    foreach {- time value} $pairs {
+        if {![regexp {^([0-9.]+)n?$} $time -> time]} {
+            error "modulator_drive.sp: cannot read the time '$time'"
+        }
+        set high [expr {$value eq "{vdd}"}]
+        if {$high && $start eq ""} {
+            set start $time
+        } elseif {!$high && $start ne "" && $time > $start} {
+            lappend segments [expr {$time - $start}]
+            set start {}
+        }
+    }
+    if {$start ne ""} {
+        lappend segments [expr {$stop - $start}]
+    }
+    return $segments
+}
+
+check wakeup_segments_outlast_wake_up {
+    set handle [open [file join $root signoff modulator.limits.toml]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {name = "wake_up"\nfigure = "wakeup.settle_ns"\nmax = ([0-9.]+)} $text -> limit]} {
+        error "no wake_up limit in the locked limits"
+    }
+    set segments [wakeup_deck_segments]
+    if {[llength $segments] != 3} {
+        error "the deck has [llength $segments] segments of en high, expected 3"
+    }
+    foreach length $segments name {cold restart_short restart_long} {
+        if {$length <= $limit} {
+            error "the $name segment is [format %.1f $length] ns, not past wake_up's $limit ns"
+        }
+    }
 }

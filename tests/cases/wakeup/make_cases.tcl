@@ -56,8 +56,28 @@ proc envelope_at {shapes time} {
     return 0.0
 }
 
-# Write a case: the settled figures and a record of points a period, with a DC
-# offset of 0.5 mV that the one-bin DFT must reject
+# Write the settled record of a case: the envelope, b2 and b3 shapes in mV from
+# its start, 10 ns of points a period with the same DC offset as the wake-up record
+proc write_settled {name {shapes {}} {points 4}} {
+    global here pi period default_settled
+    if {$shapes eq {}} {
+        set shapes $default_settled
+    }
+    lassign $shapes out_shape b2_shape b3_shape
+    set step [expr {$period / $points}]
+    set handle [open [file join $here $name wakeup_settled.txt] w]
+    puts $handle " time out_v b2_v b3_v"
+    for {set index 0} {$index * $step <= 10.0} {incr index} {
+        set time [expr {$index * $step}]
+        set out [expr {0.5 + [shape $out_shape $time] * sin(2.0 * $pi * $time / $period)}]
+        puts $handle [format " %.9e %.6g %.6g %.6g" [expr {$time * 1e-9}] [expr {$out * 1e-3}] \
+            [expr {1e-3 * [shape $b2_shape $time]}] [expr {1e-3 * [shape $b3_shape $time]}]]
+    }
+    close $handle
+}
+
+# Write a case: the settled figures, a record of points a period, with a DC
+# offset of 0.5 mV that the one-bin DFT must reject, and the settled record
 proc write_case {name shapes {points 4} {operating {}} {controls {}}} {
     global here pi period vdd edges length default_controls
     if {$controls eq {}} {
@@ -89,13 +109,14 @@ proc write_case {name shapes {points 4} {operating {}} {controls {}}} {
             [expr {$out * 1e-3}] $b2 $b3]
     }
     close $handle
+    write_settled $name {} $points
     puts "wrote $name"
 }
 
 # Damage one line of a case's record
-proc garble {name line text} {
+proc garble {name line text {file wakeup.txt}} {
     global here
-    set path [file join $here $name wakeup.txt]
+    set path [file join $here $name $file]
     set handle [open $path]
     set lines [split [string trim [read $handle]] \n]
     close $handle
@@ -112,6 +133,9 @@ set default_controls {
     {{exponential 240.0 1.0 1.2} {exponential 240.0 1.0 1.0} {exponential 240.0 1.0 1.0}}
     {{exponential 240.0 1.0 1.5} {exponential 240.0 1.0 1.2} {exponential 240.0 1.0 1.1}}}
 
+# the settled record: 3 mV, with b2 and b3 at 240 mV
+set default_settled {{ramp 3.0 0.0} {ramp 240.0 0.0} {ramp 240.0 0.0}}
+
 # clean: cold tau 2 ns from zero, short restart tau 1.5 ns from half, long
 # restart tau 2.5 ns from zero, all to 3 mV
 set clean {{exponential 3.0 1.0 2.0} {exponential 3.0 0.5 1.5} {exponential 3.0 1.0 2.5}}
@@ -127,8 +151,46 @@ write_case overshoot [lreplace $clean 0 0 {piecewise {0 0 4 3.6 12 3.0}}]
 write_case band_past [lreplace $clean 0 0 {piecewise {0 3.156 5 3.156 5.001 3.0}}]
 write_case band_inside [lreplace $clean 0 0 {piecewise {0 3.144 5 3.144 5.001 3.0}}]
 
-# a cold envelope still climbing 2 % a ns at the end of its segment
-write_case never [lreplace $clean 0 0 {ramp 1.0 0.02}]
+# a cold envelope still climbing 0.02 mV a ns, through the settled 3 mV in the
+# middle of its last 20 periods (17.22 to 20.93 ns, 18.02 ns from the segment's start)
+write_case never [lreplace $clean 0 0 [list ramp [expr {3.0 - 0.02 * 18.024}] 0.02]]
+
+# a cold envelope decaying with 60 ns, still 5 % high at its end 19.96 ns on
+write_case slow_decay [lreplace $clean 0 0 \
+    [list exponential 3.0 [expr {-0.05 * exp(19.96 / 60.0)}] 60.0]]
+
+# cold envelopes settling 1.2 % and 0.8 % above the settled 3 mV
+write_case envelope_off_past [lreplace $clean 0 0 {exponential 3.036 1.0 2.0}]
+write_case envelope_off_inside [lreplace $clean 0 0 {exponential 3.024 1.0 2.0}]
+
+# cold b2 and b3 settling 1.2 % and 0.8 % above the settled 240 mV
+foreach {net index tau} {b2 0 1.2 b3 1 1.5} {
+    foreach {where level} {past 242.88 inside 241.92} {
+        set controls [lreplace $default_controls $index $index \
+            [lreplace [lindex $default_controls $index] 0 0 [list exponential $level 1.0 $tau]]]
+        write_case ${net}_off_$where $clean 4 {} $controls
+    }
+}
+
+# a settled envelope still climbing 0.02 mV a ns, through 3 mV in the middle of
+# its last 20 periods (6.30 to 10.0 ns)
+write_case settled_spreads $clean
+write_settled settled_spreads [lreplace $default_settled 0 0 [list ramp [expr {3.0 - 0.02 * 8.148}] 0.02]]
+
+# a settled b2 still climbing 0.5 mV a ns, through 240 mV in the same periods
+write_case settled_drifts $clean
+write_settled settled_drifts [lreplace $default_settled 1 1 [list ramp [expr {240.0 - 0.5 * 8.148}] 0.5]]
+
+# settled records missing, garbled and at 5 points a period
+write_case settled_missing $clean
+file delete [file join $here settled_missing wakeup_settled.txt]
+write_case settled_garbled $clean
+garble settled_garbled 100 " 4.6e-09 x1e-3 0.24 0.24" wakeup_settled.txt
+write_case settled_step $clean
+write_settled settled_step {} 5
+
+# the .ac phasor 4 mV, a third above the settled envelope
+write_case ac_gap $clean 4 {vdd_v 1.2 ac_gain 0.2 drive_v 0.02 peaks_ns 6.0}
 
 # a restart that never comes
 write_case no_restart [lreplace $clean 2 2 {ramp 0.0 0.0}]

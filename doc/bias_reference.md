@@ -132,7 +132,8 @@ lower there (23.2 against 24.0 uA).
 From the same run. After it, the preset follower's drain got an nmos that holds it low
 once the preset has run, so that no node of the cell floats (it also shortened the core's
 operating point by about 7 %). The bias bench then gave start-ups of 3.18 to 4.33 ns,
-restarts at most 0.35 ns after the cold start (ss_125), tail lines from en of 11.5 to
+restarts at most 0.35 ns after the cold start (ss_125; 0.36 ns at ff_125 with the
+1 ns restart, below), tail lines from en of 11.5 to
 14.0 ns and a tail wake of at most 9.67 ns; the CI run of the change reports the final
 figures. The reference is the mean of the two buffer sinks; the master is the
 current at `vssm`.
@@ -279,6 +280,71 @@ loops whose speed moves with the transistors; crossed, slow transistors get shor
 and fast ones long pulses, and the start misses 5 ns at all four. Delays that follow the
 transistors (the wake window already does, from the loops' own currents) are the mend;
 they were not built in this change. The window stays inside 15 to 23 ns at all four.
+
+## Restarts and faults
+
+The bias bench takes the cell through four enables in one .tran (review C4 of the CI cost
+plan): cold from power-down, then after 5 ns, 20 ns and 1 ns of power-down, each after
+about 46 ns on. A 5 ns pulse empties the start and preset delays (about 0.6 and 2 ns),
+so the 1 ns pulse is the case that tests a reset that is left out. restart_delay_ns is
+the slowest of the three restarts less the cold start. The .tran runs at 50 ps, which
+reads every figure within 0.05 ns of the 20 ps it used before, in 3,970 points in place
+of 9,538 (signoff sim at tt_27 and ss_m40, 24 December 2026, on the tree of commit
+827cf0c with the new deck).
+
+With the new deck (signoff sim of the bias bench at the seven corners, same day):
+
+| Corner | Cold start (ns) | After 5 ns (ns) | After 20 ns (ns) | After 1 ns (ns) | restart_delay_ns |
+|---|---|---|---|---|---|
+| tt_27 | 4.22 | 4.34 | 4.33 | 4.37 | 0.15 |
+| tt_m40 | 4.27 | 4.33 | 4.33 | 4.36 | 0.09 |
+| tt_125 | 3.60 | 3.85 | 3.80 | 3.89 | 0.28 |
+| ff_m40 | 4.10 | 4.15 | 4.14 | 4.16 | 0.07 |
+| ff_125 | 3.18 | 3.43 | 3.35 | 3.54 | 0.36 |
+| ss_m40 | 4.32 | 4.42 | 4.41 | 4.44 | 0.11 |
+| ss_125 | 3.67 | 4.01 | 3.97 | 3.88 | 0.34 |
+
+Each fault that reruns a bench fails a row with one corner, the corner where it shows
+most, so that it costs one run of its bench (review C1 of the CI cost plan). The locked
+and own rows it stands for still hold every corner on the design.
+
+bias_restart (tests/faults/bias_restart.patch) removes the nmos that empties the kick
+delay when en falls. With the patch applied to a copy, at the seven corners:
+
+| Corner | Restarts after 5, 20 and 1 ns, with the fault (ns) | restart_delay_ns without | with the fault |
+|---|---|---|---|
+| tt_27 | 4.20, 4.30, 4.16 | 0.15 | 0.08 |
+| tt_m40 | 4.28, 4.32, 4.29 | 0.09 | 0.06 |
+| tt_125 | 3.48, 3.74, 3.29 | 0.28 | 0.15 |
+| ff_m40 | 4.09, 4.13, 4.07 | 0.07 | 0.06 |
+| ff_125 | 3.12, 3.33, 2.94 | 0.36 | 0.16 |
+| ss_m40 | 4.36, 4.38, 4.38 | 0.11 | 0.07 |
+| ss_125 | 3.52, 3.87, 3.32 | 0.34 | **0.21** |
+
+Without the reset the restarts come earlier, not later: the kick no longer loads the
+reference while it restarts, and the start pulse and the preset restart the loops on
+their own delays (review W2). The fault reads latest at ss_125, so its entry fails
+bias_restart_at_ss_125; it moves the figure most at ff_125, where it reads 0.20 ns
+earlier. It is not caught at any corner and stays in signoff/pending. The only place it
+slows a restart is ff_125 at 1.08 V, where the 1 ns restart comes 4.59 ns after en
+against 2.06 ns without; no row holds restarts at 1.08 V.
+
+window_reset (tests/faults/window_reset.patch) removes the nmos that empties the wake
+window's capacitor when en falls. The levels bench, with the patch applied to a copy and
+without, at the seven corners (signoff sim, 24 December 2026, tree of commit 827cf0c):
+
+| Corner | level_window_short without (ns) | with the fault | level_window_long with the fault |
+|---|---|---|---|
+| tt_27 | 17.1 | 0 | 12.5 |
+| tt_m40 | 16.7 | 0 | 13.2 |
+| tt_125 | 18.2 | 0 | 0 |
+| ff_m40 | 15.9 | 0 | 12.4 |
+| ff_125 | 17.3 | 0 | 0 |
+| ss_m40 | 17.5 | 0 | 13.9 |
+| ss_125 | **18.9** | 0 | 0 |
+
+Every corner reads 0 with the fault, so it fails the row where it moves the window most,
+ss_125, on level_window_short_at_ss_125 (at least 15 ns).
 
 ## What is open
 

@@ -272,8 +272,31 @@ hold every row of the two benches without samples.
 ## Faults
 
 tests/faults/buffer_tail.patch draws both input-pair tails at a fifth of their width. It
-has two entries: buffer_tail_slew on buffer_slew and buffer_tail_settle on buffer_settle.
-With the fault the slew falls to 12.4 to 24.2 V/us, under 16 V/us at ss_m40 and ss_125,
-and the settling grows to 31 to 59 ns, over 30 ns at every corner (signoff sim of the
-patched copy), so both entries are caught. The entries on wake_up and control_settling
-wait for the wakeup bench of the whole block.
+has four entries: buffer_tail_slew and buffer_tail_settle here, buffer_tail_wake and
+buffer_tail_control on the block's wakeup bench (the modulator's document). Each entry
+reruns one corner, the corner where the fault shows most, on an own row with the same
+figure and limit as the row it stands for; buffer_slew and buffer_settle still hold all
+seven corners on the design.
+
+The buffer bench with and without the fault, `signoff sim signoff/modulator.toml buffer
+--samples 0` on a copy of the working tree after the cuts of the cell benches (the
+restarts watched for 50 ns, a 100 ps step, the slew step at 2 ns), with the patch applied
+and on a clean copy, on 24 December 2026:
+
+| Corner | Slew without, V/us | Slew with the fault | Settle without, ns | Settle with the fault |
+|---|---|---|---|---|
+| tt_27 | 75.3 | 17.9 | 17.7 | 40.5 |
+| tt_m40 | 70.1 | 16.8 | 18.1 | 43.1 |
+| tt_125 | 75.7 | 18.3 | 16.4 | 37.5 |
+| ff_m40 | 98.0 | 22.5 | 13.5 | 29.9 |
+| ff_125 | 96.6 | 23.4 | 15.2 | 29.2 |
+| ss_m40 | 48.1 | **12.0** | 22.1 | **54.0** |
+| ss_125 | 58.9 | 14.5 | 20.9 | 48.1 |
+
+The faulted buffer slews slowest and settles latest at ss_m40, so both entries fail a
+row at ss_m40: buffer_tail_slew on buffer_slew_at_ss_m40 (at least 16 V/us; 12.0 V/us with
+the fault) and buffer_tail_settle on buffer_settle_at_ss_m40 (at most 30 ns; 54.0 ns).
+Both rows fail with the fault in the runs above. At ff_125 and ff_m40 the faulted
+settling, 29.2 and 29.9 ns, is within its 30 ns, so a fast corner would not have caught
+buffer_tail_settle. Before the cuts (827cf0c's bench) the faulted ss_m40 figures were
+12.4 V/us and 56.5 ns; the clean figures moved by at most 0.01 V/us and 0.006 ns.
