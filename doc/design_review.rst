@@ -187,14 +187,17 @@ the cell or bench that will cover it, and signoff/pending lists it.
      - The buffer bench has its own slew row, 16 V/us from vss to the top of the trim
        range (0.4 V in the 25 ns left after the reference), measured on an input step
        with the buffer awake, and a settling row of 30 ns from enable on the real
-       reference. The fault buffer_tail_slew drops the slew to 12.4 V/us at ss_m40 and
-       14.7 V/us at ss_125, and buffer_tail_settle raises the settling to 31 to 59 ns at
-       every corner, so both are caught. The buffer is not slowed.
-     - buffer_tail_slew, buffer_tail_settle and buffer_tail_control in signoff run's
-       faults. On the block the faulted buffers settle b2 and b3 in 25.9 ns (ff_125) to
-       more than the 50 ns segment (ss_m40) against 30 ns, so buffer_tail_control is caught; the envelope moves by at most
-       0.56 ns, so buffer_tail_wake is not caught and is listed in signoff/pending
-       with both figures.
+       reference. With the fault the buffer slews at 12.0 to 23.4 V/us and settles in
+       29.2 to 54.0 ns over the seven corners, slowest at ss_m40, where both own
+       one-corner rows fail (the control document, Faults). The buffer is not slowed.
+     - buffer_tail_slew and buffer_tail_settle in signoff run's faults, on
+       buffer_slew_at_ss_m40 and buffer_settle_at_ss_m40. On the block the faulted
+       buffers settle b2 and b3 in 25.9 ns (ff_125) to more than the cold segment
+       (ss_m40) against 30 ns, so buffer_tail_control is caught on
+       control_settling_at_ss_m40. At 1.2 V the envelope moves by at most 0.56 ns; only
+       at ss_m40 and 1.08 V does the faulted cold segment end 1.6 % below the settled
+       envelope and read its whole 55.96 ns, so buffer_tail_wake is caught on
+       wake_up_at_ss_m40_low_supply (the modulator's document, Faults on the block).
    * - D5
      - A hand comparison that flags only a factor of 2 would pass a supply figure that
        misses a whole branch.
@@ -628,3 +631,66 @@ run of 23 December 2026 on the tree of the change that made that version.
        corner including ss_125 and ff_125. The power-down current stays 0.477 uA at
        ff_125.
      - bias bench at every corner (bias_restart, bias_start, bias_power_down)
+
+Review of the CI cost plan
+--------------------------
+
+The plan's review of the CI cost plan names its findings C1 to C5. C1 to C4 are taken in
+the change that put the faults on one corner; C5 belongs to layout steps 2 and 5. The
+figures are from signoff sim on the schematics, runs of 24 December 2026 on copies of the
+working tree of that change, and from the two-core CI run named in the README's CI time
+section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Id
+     - Finding
+     - What was done
+     - Run that covers it
+   * - C1
+     - The budget was below what the measured runs cost, and each fault reran its
+       row's bench at every corner.
+     - Every fault entry that reruns a bench fails an own row with one corner and the
+       figure and limit of the row it stands for: evm_16qam_at_ss_125 (quarter_switch),
+       buffer_slew_at_ss_m40 and buffer_settle_at_ss_m40 (buffer_tail_slew and
+       buffer_tail_settle), control_settling_at_ss_m40 (buffer_tail_control),
+       wake_up_at_ss_m40_low_supply (buffer_tail_wake), bias_restart_at_ss_125
+       (bias_restart) and level_window_short_at_ss_125 (window_reset). Each corner was
+       chosen from faulted runs at every corner, tabled in the faults sections of the
+       modulator's, the control and the bias reference's documents. The layout faults
+       rebuild only the GDS that their check reads (R5). The CI time table is built from
+       runs times seconds a run of a measured two-core CI run.
+     - the README's CI time section; signoff run's faults check in CI
+   * - C2
+     - A late envelope could pass and one that never settles could not be caught.
+     - The wakeup deck runs a second .tran of 12 ns from the enabled operating point at
+       the record's step; each segment's final envelope, b2 and b3 must lie within 1 %
+       of its settled value, else the segment reads its whole length and says why.
+       Tests: a 60 ns decay ending 5 % high, an envelope that never settles, 1.2 % and
+       0.8 % from the settled envelope, and the same for b2 and b3. On the block, every
+       restart ends 1.05 to 1.93 % below the settled envelope, so core_rewake reads
+       45.96 ns and is open; wake_up reads the same, met only because the 46 ns restart
+       segments are shorter than its 50 ns (a listed miss,
+       wakeup_segments_outlast_wake_up).
+     - the wake-up measure's tests in make check; wake_up, core_rewake and the
+       buffer-tail entries in signoff run
+   * - C3
+     - The split narrowed what both locked rows measure.
+     - Not split: the wakeup bench keeps the cold start and both restarts in one .tran.
+     - wake_up and control_settling at every corner
+   * - C4
+     - A restart from the settled operating point drops the slowest restart, and a 5 ns
+       pulse no longer tests a missing reset of the reference.
+     - The restarts stay after about 46 ns on. The bias bench adds en low for 1 ns, each
+       restart after 46 ns on, in one .tran of 196 ns at 50 ps (9,538 points before,
+       3,970 now; every time within 0.053 ns at tt_27 and ss_m40, 0.15 ns at ss_125). The latest restart is 0.36 ns after the
+       cold start, at ff_125 after 1 ns low.
+     - bias_restart and core_rewake at every corner
+   * - C5
+     - The extraction factor was to be measured on the wrong ratio and the wrong
+       analysis.
+     - Not taken yet: no RF cell's extraction runs in a bench. The factor is to be
+       measured "rc" against the schematic on a .tran, at layout steps 2 and 5.
+     - the CI time table after layout steps 2 and 5 (not built)

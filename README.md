@@ -162,46 +162,88 @@ low-supply rows are in CI. doc/modulator.md lists what these runs gave.
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores, and it does not yet: `bash
-.ci/run` on a clean clone of commit e89634f with an empty HOME, held to two cores with
-`taskset -c 0,1`, took 4,658 s (77.6 min) and printed these step times. The bench lines
-are the CPU time of their run folders in that run, two of which run at once. The locked
-pending list takes no row for CI time, so the overrun is recorded here.
+CI must end within 60 minutes on a machine of two cores, and it does not yet. `bash
+.ci/run` on a clean clone of commit 1b4ff5c with an empty HOME, held to two cores with
+`taskset -c 0,1`, took 4,952 s (82.5 min) on 24 December 2026 and printed these step
+times. signoff/pending holds the overrun as the row ci:two_core_time.
 
 | Step | Time on two cores |
 |---|---|
-| make (every layout, then `signoff run` on both configurations) | 4,355 s |
-| of which signoff's spec check of the modulator, as it prints it | 2,456 s |
-| of which signoff's faults, ten entries, as it prints it | 1,884 s |
-| make check (ring check and the test suite, a file per core) | 302 s |
-| total | 4,658 s |
+| make (every layout, then `signoff run` on both configurations) | 4,637 s |
+| of which signoff's spec check of the modulator, as it prints it | 4,162 s |
+| of which signoff's faults, ten entries, as it prints it | 449 s |
+| of which DRC, LVS and extraction, as signoff prints them | 51 s, 43 s and 77 s |
+| make check (ring check and the test suite, a file per core) | 314 s |
+| total | 4,952 s |
 
-| Bench in the spec check | Runs | CPU time |
+The machine ran slower that day than on the day of 827cf0c's run (70.9 min). One states
+run at tt_27 alone on one core took 43.3 s, against 23.7 s a run in 827cf0c's CI, and a
+clean clone of 827cf0c, started on two other cores while this run was in its spec check,
+took its states runs in 49.3 s each, the same as this tree's 49.2 s, and its buffer runs
+in 48.3 s against this tree's 21.5 s. Against 827cf0c's run the faults went from 1,457 s
+to 449 s.
+
+Each bench as runs times CPU seconds a run, from the run folders of that CI run (two runs
+at once on two cores, so a folder's time is about one core's):
+
+| Bench in the spec check | Runs | CPU seconds |
 |---|---|---|
-| wakeup | 9 (7 corners, 2 at 1.08 V) | 1,438 s, 160 s a run |
-| states | 47 (7 corners, 40 samples) | 1,025 s, 21.8 s a run |
-| trim | 7 | 517 s |
-| ota_tails | 47 | 364 s |
-| levels | 9 | 338 s |
-| bias | 9 | 327 s |
-| ladder | 9 | 301 s |
-| vga_ota | 9 | 216 s |
-| buffer | 7 | 196 s |
-| powerdown | 7 | 81 s |
-| ota_array | 47 | 48 s |
-| bias_spread | 40 | 16 s |
-| buffer_offset | 40 | 12 s |
+| wakeup | 9 (7 corners, 2 at 1.08 V) x 303 | 2,723 |
+| states | 47 (7 corners, 40 samples) x 49.2 | 2,312 |
+| trim | 7 x 173 | 1,210 |
+| levels | 9 x 53.8 | 484 |
+| bias | 9 x 38.3 | 344 |
+| vga_ota | 9 x 34.3 | 309 |
+| ladder | 9 x 24.0 | 216 |
+| ota_tails | 47 x 4.2 | 198 |
+| powerdown | 7 x 25.4 | 178 |
+| buffer | 7 x 21.5 | 150 |
+| ota_array | 47 x 2.6 | 124 |
+| bias_spread | 40 x 0.9 | 34 |
+| buffer_offset | 40 x 0.8 | 30 |
+| total | | 8,312, 4,156 s on two cores |
 
-The faults run several at once, so their run folders overlap. The two buffer-tail entries
-on the block's wake-up rows (buffer_tail_wake and buffer_tail_control) each rerun the
-wakeup bench at the seven corners and take about two thirds of the fault time, about
-20 minutes, which is the whole overrun. The block's benches were made cheaper before this
-run: each state's operating point comes from its .ac alone, which halves the solves of
-the states bench, the trim bench runs no .op, the wake-up .tran takes 16 points
-a carrier period in place of 20 and runs 175 ns in place of 187, and make check runs a
-test file per core (401 s serial at commit bf11b2e). At 12 points a period the envelope
-reads 6 % off its .ac phasor, past the measure's 5 %, so 16 is the coarsest step that the
-measure allows.
+| Fault entry | Reruns | CPU seconds |
+|---|---|---|
+| buffer_tail_wake | wakeup at ss_m40 and 1.08 V | 317 |
+| buffer_tail_control | wakeup at ss_m40 | 298 |
+| window_reset | levels at ss_125 | 74 |
+| quarter_switch | states at ss_125 | 59 |
+| bias_restart | bias at ss_125 | 35 |
+| metal1_spacing | ota_array and ota_tails GDS, DRC | 35 |
+| buffer_tail_settle, buffer_tail_slew | buffer at ss_m40 | 24 and 21 |
+| guard_ring, tail_strap | one GDS each, ring check and LVS | 4 and 4 |
+| total | | 871, 449 s on two cores |
+
+What made it cheaper (review C1 to C4, the design review's Review of the CI cost plan):
+every fault that reruns a bench fails an own row at the one corner where it shows most,
+in place of all seven, and a layout fault rebuilds only the GDS that its check reads. The
+cell benches watch shorter windows at coarser steps where their measure allows; each
+cut was run before and after at tt_27 and ss_m40 on one core on 24 December 2026, and
+moved no time there by more than 0.053 ns and no level or current by more than 0.1 %
+(the bias bench, run at every corner, moved settle_ns by 0.15 ns at ss_125):
+
+| Bench | What sets its time | CPU s a run at tt_27, before and after | Largest move |
+|---|---|---|---|
+| ladder | the wake-up and code-change .tran: 720 ns at 50 ps, now 395 ns at 200 ps (14,465 points to 2,079) | 68.0 to 19.0 | path_settle_ns 0.034 ns at tt_27 |
+| buffer | three .trans: restarts watched 50 ns each and a 100 ps step, the slew step from 2 ns (36,219 points to 10,909) | 59.8 to 21.8 | restart_delay_ns 0.006 ns at ss_m40 |
+| bias | one .tran of 196 ns at 50 ps with a third restart (9,538 points to 3,970) | 73.7 to 35.3 | tail_wake_ns 0.053 ns at ss_m40 (settle_ns 0.15 ns at ss_125) |
+| levels | the .tran, 320 ns to 225 ns (6,504 points to 4,604) | 60.6 to 48.0 | restart_long_settle_ns 0.001 ns at ss_m40 |
+| ota_tails | the steering, moved from the 65 ns wake-up .tran to an 11 ns one from the settled large state | 13.5 to 4.5 | under 0.001 ns |
+| vga_ota | 50 operating points, now 34: the large state's branches are read at its .ac's operating point | 49.1 to 35.0 | none |
+
+The wakeup bench adds a 12 ns .tran of about 1,051 points from the enabled operating
+point for the measure of review C2, about 5 % of its run; its record's step is not a lever
+(F30). The states and trim decks already skip the plain Newton start of each .ac and
+solve no .op of their own; a trial of two passes, states 0 and 15 by gmin stepping and
+the others from nodesets at the nodes that those two share, cut a states run by about
+12 % (96 to 85 CPU seconds for tt_27 and ss_125) and agreed within 0.002 points of EVM
+and 0.0001 of ratio there, but repeat_pct moved from 0 to 0.006 % and no mismatch sample
+was run, so it was not taken.
+
+The rest is out of reach without dropping a corner or a sample: the wakeup, states and
+trim benches are 75 % of the spec check's CPU time, at the step that the wake-up record
+needs and with one operating point a state.
 
 ## Studies
 

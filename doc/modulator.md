@@ -294,8 +294,11 @@ listed in signoff/pending.
 
 ## CI time
 
-On two cores (the run above, README), the block's benches take 3,061 s of CPU time of the
-spec check's 4,880 s: wakeup 1,438 s (160 s a run), states 1,025 s (21.8 s a run), trim
-517 s and powerdown 81 s. The wakeup bench reruns in the two buffer-tail fault entries,
-about 20 minutes of the 31 that the faults take, which puts CI at 77.6 minutes against
-60. That overrun is open (README, CI time).
+In the two-core CI run of 24 December 2026 on a clean clone of commit 1b4ff5c (README, CI
+time), the block's benches took 6,423 s of CPU time of the spec check's 8,312 s: wakeup
+2,723 s (9 runs of 303 s), states 2,312 s (47 of 49.2 s), trim 1,210 s (7 of 173 s) and
+powerdown 178 s. The machine ran about 1.8 times slower on these benches that day than on
+the day of 827cf0c's run (160 s a wakeup run then). Each fault now reruns one corner: the
+two buffer-tail entries on the wakeup bench took 317 and 298 s, and quarter_switch 59 s,
+in place of about 20 minutes for the fourteen wakeup reruns before. CI took 82.5 minutes
+against 60, and the overrun is open in signoff/pending as ci:two_core_time.
