@@ -17,60 +17,108 @@ namespace eval envelope {
     # settled record's
     variable control_band 0.01
     variable match 0.01
+
+    # a period's fit needs at least this many samples; the bench takes 16 and the
+    # test cases 4
+    variable least_points 4
 }
 
-# Step of a record in ns, which must be uniform
+# Largest step of a record in ns; the times must rise
 proc envelope::step {times} {
     set count [llength $times]
     if {$count < 2} {
         error "envelope: a record of $count points has no period"
     }
-    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    set step 0.0
     set before [lindex $times 0]
     foreach time [lrange $times 1 end] {
-        if {abs($time - $before - $step) > 1e-3 * $step} {
-            error [format "envelope: the step at %.6g ns is not %.6g ns" $before $step]
+        if {$time <= $before} {
+            error [format "envelope: the time %.6g ns after %.6g ns does not rise" $time $before]
         }
+        set step [expr {max($step, $time - $before)}]
         set before $time
     }
     return $step
 }
 
-# Amplitude of each whole carrier period from a one-bin DFT, as start, end and
-# amplitude; the record must be on a uniform grid of a whole number of points a
-# period, as ngspice's linearize leaves it
+# Amplitude of each whole carrier period from the first sample on, as start, end and
+# amplitude: a least-squares fit of an offset, a cosine and a sine at the carrier to
+# the samples of the period. The samples are the simulator's own time points, not
+# interpolated: ngspice's linearize onto a 16-point grid that its time points have
+# left after a breakpoint loses up to 1 - cos(pi/16), 1.9 %, of the amplitude. On a
+# uniform grid of a whole number of points a period the fit is the one-bin DFT.
 proc envelope::amplitudes {times values period} {
+    variable least_points
     set count [llength $times]
     set step [step $times]
-    set points [expr {$period / $step}]
-    set whole [expr {round($points)}]
-    if {abs($points - $whole) > 1e-3 || $whole < 4} {
-        error [format "envelope: %.6g points a period, not a whole number of at least 4" $points]
-    }
-
-    # one bin at the carrier, on the period's own grid
     set pi [expr {4.0 * atan(1.0)}]
-    for {set index 0} {$index < $whole} {incr index} {
-        lappend cosines [expr {cos(2.0 * $pi * $index / $whole)}]
-        lappend sines [expr {sin(2.0 * $pi * $index / $whole)}]
-    }
+    set omega [expr {2.0 * $pi / $period}]
+    set origin [lindex $times 0]
+
+    # a period is whole if the record reaches its end within one step
+    set reach [expr {[lindex $times end] + 1.001 * $step}]
     set periods {}
-    for {set first 0} {$first + $whole <= $count} {incr first $whole} {
-        set real 0.0
-        set imaginary 0.0
-        foreach value [lrange $values $first [expr {$first + $whole - 1}]] \
-                cosine $cosines sine $sines {
-            set real [expr {$real + $value * $cosine}]
-            set imaginary [expr {$imaginary - $value * $sine}]
+    set index 0
+    for {set number 0} {$origin + ($number + 1) * $period <= $reach} {incr number} {
+        set start [expr {$origin + $number * $period}]
+        set end [expr {$start + $period}]
+
+        # sums of the normal equations of v = a + b cos + c sin
+        foreach name {n c s cc ss cs v vc vs} {
+            set sum($name) 0.0
         }
-        set start [lindex $times $first]
-        lappend periods [list $start [expr {$start + $whole * $step}] \
-            [expr {2.0 * hypot($real, $imaginary) / $whole}]]
+        while {$index < $count && [lindex $times $index] < $end - 1e-6 * $period} {
+            set phase [expr {$omega * ([lindex $times $index] - $origin)}]
+            set cosine [expr {cos($phase)}]
+            set sine [expr {sin($phase)}]
+            set value [lindex $values $index]
+            set sum(n) [expr {$sum(n) + 1.0}]
+            set sum(c) [expr {$sum(c) + $cosine}]
+            set sum(s) [expr {$sum(s) + $sine}]
+            set sum(cc) [expr {$sum(cc) + $cosine * $cosine}]
+            set sum(ss) [expr {$sum(ss) + $sine * $sine}]
+            set sum(cs) [expr {$sum(cs) + $cosine * $sine}]
+            set sum(v) [expr {$sum(v) + $value}]
+            set sum(vc) [expr {$sum(vc) + $value * $cosine}]
+            set sum(vs) [expr {$sum(vs) + $value * $sine}]
+            incr index
+        }
+        if {$sum(n) < $least_points} {
+            error [format "envelope: %d points in the period from %.6g ns, fewer than %d" \
+                [expr {int($sum(n))}] $start $least_points]
+        }
+        lassign [solve3 [list [list $sum(n) $sum(c) $sum(s)] [list $sum(c) $sum(cc) $sum(cs)] \
+            [list $sum(s) $sum(cs) $sum(ss)]] [list $sum(v) $sum(vc) $sum(vs)]] - cosine sine
+        lappend periods [list $start $end [expr {hypot($cosine, $sine)}]]
     }
     return $periods
 }
 
-# Amplitudes in mV of the out_v column of a record in V
+# Solve a 3 by 3 linear system by Cramer's rule
+proc envelope::solve3 {matrix right} {
+    set determinant [determinant3 $matrix]
+    if {abs($determinant) < 1e-12 * abs([lindex $matrix 0 0]) ** 3} {
+        error "envelope: the samples of a period do not fix its amplitude"
+    }
+    set solution {}
+    foreach column {0 1 2} {
+        set replaced {}
+        foreach row $matrix value $right {
+            lappend replaced [lreplace $row $column $column $value]
+        }
+        lappend solution [expr {[determinant3 $replaced] / $determinant}]
+    }
+    return $solution
+}
+
+proc envelope::determinant3 {matrix} {
+    lassign $matrix first second third
+    lassign $first a b c
+    lassign $second d e f
+    lassign $third g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
 proc envelope::output_periods {record} {
     variable period
     set output {}
@@ -252,7 +300,8 @@ proc envelope::figures {folder} {
     set segments [levels::segments $path $times [dict get $record en_v] $vdd]
     set settled [settled [file join $folder wakeup_settled.txt]]
 
-    # hold both records to one step, so that the step's amplitude error cancels
+    # hold both records to one largest step, so that the step's amplitude error
+    # cancels
     set step [step $times]
     if {abs([dict get $settled step] - $step) > 1e-3 * $step} {
         error [format "envelope: %s: the settled record's step of %.6g ns is not the wake-up record's %.6g ns" \

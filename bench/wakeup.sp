@@ -50,11 +50,12 @@ end
 let peaks_ns = ((first + outside + 1) * period - en_rise) * 1e9
 echo "peaks_ns $&peaks_ns" >> wakeup_ac.txt
 
-* the record on the 16-point grid
+* the record on the simulator's own time points, 16 a period where the step is not
+* cut; linearize onto the 16-point grid would lose up to 1.9 % of the amplitude where
+* the time points have left that grid after a breakpoint of en
 let en_v = v(en)
 let b2_v = v(xdut.b2)
 let b3_v = v(xdut.b3)
-linearize en_v out_v b2_v b3_v
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt en_v out_v b2_v b3_v
@@ -72,7 +73,6 @@ tran 11.57407407p 12n 0 11.57407407p
 let out_v = v(out_p) - v(out_n)
 let b2_v = v(xdut.b2)
 let b3_v = v(xdut.b3)
-linearize out_v b2_v b3_v
 wrdata wakeup_settled.txt out_v b2_v b3_v
 rusage totiter traniter tranpoints accept rejected trantime
 .endc

@@ -669,11 +669,14 @@ section.
        the record's step; each segment's final envelope, b2 and b3 must lie within 1 %
        of its settled value, else the segment reads its whole length and says why.
        Tests: a 60 ns decay ending 5 % high, an envelope that never settles, 1.2 % and
-       0.8 % from the settled envelope, and the same for b2 and b3. On the block, every
-       restart ends 1.05 to 1.93 % below the settled envelope, so core_rewake reads
-       45.96 ns and is open; wake_up reads the same, met only because the 46 ns restart
-       segments are shorter than its 50 ns (a listed miss,
-       wakeup_segments_outlast_wake_up).
+       0.8 % from the settled envelope, and the same for b2 and b3. Each period is now
+       fitted on ngspice's own time points: linearized onto the 16-point grid, which the
+       time points leave after each edge of en, every restart read 1.05 to 1.93 % low
+       (up to 1 - cos(pi/16) of interpolation loss) and so its whole 46 ns segment. On
+       the block every segment ends within 0.88 % of the settled envelope, and the
+       figures are those of 827cf0c's measure: wake_up at most 29.1 ns, core_rewake
+       26.3 ns. A restart that cannot be decided would read about 46 ns and still meet
+       wake_up's 50 ns (a listed miss, wakeup_segments_outlast_wake_up).
      - the wake-up measure's tests in make check; wake_up, core_rewake and the
        buffer-tail entries in signoff run
    * - C3

@@ -51,10 +51,37 @@ check wakeup_amplitude_one_period {
     expect_near end [lindex $periods 0 1] $carrier_period 1e-12
 }
 
-check wakeup_uneven_step {
+# One period of 2 mV on 1 mV of DC whose time points move half a step off the grid
+# after the fifth, as ngspice's do after a breakpoint: the fit reads 2 mV in both
+# periods, where linear interpolation back onto the grid would read 1.9 % low
+check wakeup_uneven_grid {
+    set step [expr {$carrier_period / 16.0}]
+    set times {}
+    set values {}
+    for {set index 0} {$index < 32} {incr index} {
+        set time [expr {($index < 5 ? $index : $index + 0.5) * $step}]
+        lappend times $time
+        lappend values [expr {1.0 + 2.0 * sin(2.0 * 4.0 * atan(1.0) * $time / $carrier_period + 0.3)}]
+    }
+    set periods [envelope::amplitudes $times $values $carrier_period]
+    if {[llength $periods] != 2} {
+        error "[llength $periods] periods from 32 points"
+    }
+    expect_near first [lindex $periods 0 2] 2.0 1e-9
+    expect_near second [lindex $periods 1 2] 2.0 1e-9
+}
+
+check wakeup_time_falls {
     set step [expr {$carrier_period / 4.0}]
-    set times [list 0.0 $step [expr {2.0 * $step}] [expr {3.5 * $step}] [expr {4.0 * $step}]]
-    expect_error {envelope::amplitudes $times {0 1 0 -1 0} $carrier_period} "*step at*"
+    set times [list 0.0 $step [expr {3.0 * $step}] [expr {2.0 * $step}] [expr {4.0 * $step}]]
+    expect_error {envelope::amplitudes $times {0 1 0 -1 0} $carrier_period} "*does not rise*"
+}
+
+# Three points in a period, one fewer than the fit takes
+check wakeup_sparse_period {
+    set step [expr {$carrier_period / 3.0}]
+    set times [list 0.0 $step [expr {2.0 * $step}] [expr {3.0 * $step}]]
+    expect_error {envelope::amplitudes $times {0 1 -1 0} $carrier_period} "*fewer than 4*"
 }
 
 # Every envelope in the clean case is A*(1 - k*exp(-t/tau)) from the half-vdd
@@ -169,6 +196,10 @@ foreach {test case expected} {
     restart_never_comes no_restart {
         rewake_long_ns $long_length 1e-6
         rewake_short_ns {1.5 * log(10.0)} {$carrier_period / 2.0}}
+    off_grid_reads_clean off_grid {
+        wake_ns {2.0 * log(20.0)} {$carrier_period}
+        rewake_long_ns {2.5 * log(20.0)} {$carrier_period}
+        wake_settled_mv 3.0 0.001}
     ac_gap_is_printed ac_gap {
         wake_ac_mv 4.0 1e-9
         wake_ac_gap_pct -25.0 0.01
@@ -192,7 +223,6 @@ foreach {test case expected} {
 # would read short
 
 foreach {test case pattern} {
-    off_grid off_grid "*not a whole number*"
     garbled garbled "*not a finite number*"
     no_peaks no_peaks "*no peaks_ns*"
     missing_record missing "*cannot read*"

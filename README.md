@@ -176,12 +176,27 @@ times. signoff/pending holds the overrun as the row ci:two_core_time.
 | make check (ring check and the test suite, a file per core) | 314 s |
 | total | 4,952 s |
 
-The machine ran slower that day than on the day of 827cf0c's run (70.9 min). One states
-run at tt_27 alone on one core took 43.3 s, against 23.7 s a run in 827cf0c's CI, and a
-clean clone of 827cf0c, started on two other cores while this run was in its spec check,
-took its states runs in 49.3 s each, the same as this tree's 49.2 s, and its buffer runs
-in 48.3 s against this tree's 21.5 s. Against 827cf0c's run the faults went from 1,457 s
-to 449 s.
+The machine ran slower that day than on the day of 827cf0c's run (70.9 min): one states
+run at tt_27 alone on one core took 43.3 s, against 23.7 s a run in 827cf0c's CI. A clean
+clone of 827cf0c, started on two other cores while this run was in its spec check and
+stopped before its faults, gives a same-day comparison, CPU seconds a run from the run
+folders of both:
+
+| Bench | 827cf0c, same day | 1b4ff5c |
+|---|---|---|
+| states | 49.3 | 49.2 |
+| trim | 159.5 | 172.8 |
+| wakeup (at 1.2 V) | 346 | 288 |
+| levels | 74.7 | 53.8 |
+| bias | 67.6 | 38.3 |
+| vga_ota | 51.8 | 34.3 |
+| buffer | 48.3 | 21.5 |
+| ota_tails | 15.6 | 4.2 |
+| powerdown | 27.2 | 25.4 |
+
+The two runs shared the machine for most of that time, so a figure moves by some 10 %
+with the load: the wakeup bench does more work than before (its settled .tran) and read
+faster. Against 827cf0c's run the faults went from 1,457 s to 449 s.
 
 Each bench as runs times CPU seconds a run, from the run folders of that CI run (two runs
 at once on two cores, so a folder's time is about one core's):
@@ -233,7 +248,9 @@ moved no time there by more than 0.053 ns and no level or current by more than 0
 | vga_ota | 50 operating points, now 34: the large state's branches are read at its .ac's operating point | 49.1 to 35.0 | none |
 
 The wakeup bench adds a 12 ns .tran of about 1,051 points from the enabled operating
-point for the measure of review C2, about 5 % of its run; its record's step is not a lever
+point for the measure of review C2, about 5 % of its run; the least-squares fit of each
+period on the simulator's own time points, which came after the run above, takes about
+1 s of Tcl a run; its record's step is not a lever
 (F30). The states and trim decks already skip the plain Newton start of each .ac and
 solve no .op of their own; a trial of two passes, states 0 and 15 by gmin stepping and
 the others from nodesets at the nodes that those two share, cut a states run by about
