@@ -64,8 +64,8 @@ value; a segment that misses it, or a settled record whose last periods spread b
 than 1 % (or whose b2 and b3 drift by more than 0.2 %), counts every affected segment as
 its whole length, a figure that says the bench could not decide, and the reason goes to
 stderr. Only a missing or unreadable record stops the run. The .ac phasor of the same
-state is printed as wake_ac_gap_pct and no longer judged: the .tran envelope lies about
-2 % under it at every corner. With both vectors small the envelope depends on b2 and b3
+state is printed as wake_ac_gap_pct and no longer judged: the .tran envelope lies 1.5 to
+1.9 % under it at every corner. With both vectors small the envelope depends on b2 and b3
 (review S3), so the bench holds b2_sel and b3_sel low.
 
 ## Trim codes
@@ -127,8 +127,9 @@ The wake-up figures were run again with the measure of review C2, `signoff sim
 signoff/modulator.toml wakeup --samples 0 -j 4` on a copy of the working tree of 24
 December 2026, and read the same as in the CI run above to the table's 0.1 ns: the cold wake at
 most 29.1 ns (ss_m40), the restarts at most 26.3 ns (ss_m40, after 20 ns low), and every
-segment's final envelope within 0.88 % of the settled envelope (ss_m40 at 1.08 V; within
-0.15 % at the seven corners at 1.2 V). The .tran envelope lies 1.5 to 1.9 % under the
+segment's final envelope within 0.88 % of the settled envelope (the cold segment at ss_m40
+and 1.08 V; within 0.30 % at the seven corners at 1.2 V, read with the measure's own
+procedures from the same run folders). The .tran envelope lies 1.5 to 1.9 % under the
 .ac phasor of the same state, printed as wake_ac_gap_pct (F30).
 
 The first form of the measure linearized both records onto the 16-point grid, as the
