@@ -79,8 +79,9 @@ foreach sink vsteeri vsteerq vtia vbufi vbufq vship vshin vshqp vshqn
 end
 
 * wake-up from en rising at 2 ns, and the restarts at 53, 119 and 166 ns, each
-* after 46 ns on. The 50 ps step reads every figure within 0.05 ns of a 20 ps step,
-* and the last segment runs 30 ns, past the closing of the wake window
+* after 46 ns on. The 50 ps step reads every figure within 0.15 ns of a 20 ps step
+* (settle_ns at ss_125 and at ss_m40 and 1.08 V; within 0.07 ns elsewhere), and the
+* last segment runs 30 ns, past the closing of the wake window
 tran 50p 196n
 let iref = -(i(vbufi) + i(vbufq)) / 2
 let iunit = -i(vp1)

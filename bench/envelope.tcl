@@ -130,18 +130,11 @@ proc envelope::output_periods {record} {
 
 # Mean of the samples from start up to, not including, end
 proc envelope::mean {times values start end} {
-    set sum 0.0
-    set count 0
-    foreach time $times value $values {
-        if {$time >= $start - 1e-6 && $time < $end - 1e-6} {
-            set sum [expr {$sum + $value}]
-            incr count
-        }
-    }
-    if {$count == 0} {
+    if {[catch {levels::span $times [expr {$start - 1e-6}] [expr {$end - 1e-6}]} range]} {
         error [format "envelope: no samples from %.6g to %.6g ns" $start $end]
     }
-    return [expr {$sum / $count}]
+    set samples [lrange $values {*}$range]
+    return [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]
 }
 
 # Settled envelope, b2 and b3 from the record with en high throughout: the means

@@ -302,7 +302,6 @@ proc modulator::trim {} {
 proc modulator::wakeup {} {
     variable root
     set code [corner_code [file join $root trim codes.csv]]
-    file delete -force [file join [env SIGNOFF_DIR] wakeup_settled.txt]
     simulate wakeup $code wakeup.txt
     dict for {name value} [envelope::figures [file normalize [env SIGNOFF_DIR]]] {
         puts [format "%s = %.6g" $name $value]

@@ -33,16 +33,24 @@ proc wakeup_expect {case expected} {
     }
 }
 
-# One period of 2 mV on 1 mV of DC, 20 points: the one-bin DFT gives the
-# amplitude, not the peak-to-peak, and rejects the DC
-check wakeup_amplitude_one_period {
-    set times {}
+# 2 mV at the carrier on 1 mV of DC at each of the times
+proc wakeup_sine {times} {
+    global carrier_period
     set values {}
-    for {set index 0} {$index < 40} {incr index} {
-        set time [expr {$index * $carrier_period / 20.0}]
-        lappend times $time
+    foreach time $times {
         lappend values [expr {1.0 + 2.0 * sin(2.0 * 4.0 * atan(1.0) * $time / $carrier_period + 0.3)}]
     }
+    return $values
+}
+
+# One period of 2 mV on 1 mV of DC, 20 points: the fit gives the amplitude, not the
+# peak-to-peak, and rejects the DC
+check wakeup_amplitude_one_period {
+    set times {}
+    for {set index 0} {$index < 40} {incr index} {
+        lappend times [expr {$index * $carrier_period / 20.0}]
+    }
+    set values [wakeup_sine $times]
     set periods [envelope::amplitudes $times $values $carrier_period]
     if {[llength $periods] != 2} {
         error "[llength $periods] periods from 40 points"
@@ -57,12 +65,10 @@ check wakeup_amplitude_one_period {
 check wakeup_uneven_grid {
     set step [expr {$carrier_period / 16.0}]
     set times {}
-    set values {}
     for {set index 0} {$index < 32} {incr index} {
-        set time [expr {($index < 5 ? $index : $index + 0.5) * $step}]
-        lappend times $time
-        lappend values [expr {1.0 + 2.0 * sin(2.0 * 4.0 * atan(1.0) * $time / $carrier_period + 0.3)}]
+        lappend times [expr {($index < 5 ? $index : $index + 0.5) * $step}]
     }
+    set values [wakeup_sine $times]
     set periods [envelope::amplitudes $times $values $carrier_period]
     if {[llength $periods] != 2} {
         error "[llength $periods] periods from 32 points"
